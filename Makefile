@@ -1,0 +1,61 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON   ?= python3
+
+KIT_HD      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+KIT_LIBERTY := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_VERILOG := $(KIT_HD)/verilog/primitives.v $(KIT_HD)/verilog/sky130_fd_sc_hd.v
+
+LOGIC := build/logic
+
+# The kit models run as plain gates without timing checks.
+IVERILOG := iverilog -g2012 -DFUNCTIONAL
+
+# Runs a testbench and fails unless its last line reports no failure.
+define run_testbench
+	vvp -n $(1) > $(2); status=$$?; cat $(2); test $$status -eq 0
+	tail -n 1 $(2) | grep -Eq '^[0-9]+ passed, 0 failed$$'
+endef
+
+.PHONY: all logic logic-test logic-test-gates cosim clean-logic
+
+all: logic logic-test logic-test-gates cosim
+
+# SYNTHESIS
+
+logic: $(LOGIC)/ut_ctrl.sp
+
+$(LOGIC)/ut_ctrl.v: rtl/ut_ctrl.sv flow/synth.ys
+	mkdir -p $(LOGIC)
+	ln -sf $(KIT_LIBERTY) $(LOGIC)/
+	TMPDIR=/tmp TERM=xterm yosys -q -l $(LOGIC)/synth.log flow/synth.ys
+	grep -E '^ +[0-9]+ .*cells$$' $(LOGIC)/stat.txt
+
+$(LOGIC)/ut_ctrl.sp: $(LOGIC)/ut_ctrl.v tools/netlist_to_spice.py
+	$(PYTHON) tools/netlist_to_spice.py $< $@ --cells $(LOGIC)/cells.txt
+
+# TESTBENCH ON THE RTL AND ON THE NETLIST
+
+logic-test: $(LOGIC)/ut_ctrl_tb.vvp
+	$(call run_testbench,$<,$(LOGIC)/ut_ctrl_tb.log)
+
+logic-test-gates: $(LOGIC)/ut_ctrl_tb_gates.vvp
+	$(call run_testbench,$<,$(LOGIC)/ut_ctrl_tb_gates.log)
+
+$(LOGIC)/ut_ctrl_tb.vvp: tb/ut_ctrl_tb.sv rtl/ut_ctrl.sv
+	mkdir -p $(LOGIC)
+	$(IVERILOG) -DUNIT_DELAY=\#0 -s ut_ctrl_tb -o $@ $^ $(KIT_VERILOG)
+
+# One unit of delay in every kit flop catches races that zero delay hides.
+$(LOGIC)/ut_ctrl_tb_gates.vvp: tb/ut_ctrl_tb.sv $(LOGIC)/ut_ctrl.v
+	$(IVERILOG) -DUNIT_DELAY=\#1 -s ut_ctrl_tb -o $@ $^ $(KIT_VERILOG)
+
+# D_COSIM MODEL
+
+cosim: $(LOGIC)/ut_ctrl_cosim.vvp
+
+$(LOGIC)/ut_ctrl_cosim.vvp: tb/ut_ctrl_cosim_top.sv rtl/ut_ctrl.sv
+	mkdir -p $(LOGIC)
+	$(IVERILOG) -DUNIT_DELAY=\#0 -s ut_ctrl_cosim_top -o $@ $^ $(KIT_VERILOG)
+
+clean-logic:
+	rm -rf $(LOGIC)

@@ -1,0 +1,28 @@
+conversion power at 1 MHz with the logic as kit cells
+.option noopiter
+.include ip/ulutherm.sp
+
+* SUPPLIES
+* the clock driver has a supply of its own, so vdd carries the IP alone
+vdd vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
+
+* CONTROLS
+vclk clk0 0 pulse(0 {vdd} 0.5u 0.2n 0.2n 0.5u 1u)
+rclk clk0 clkin 1k
+xclk clkin 0 0 vdrv vdrv clkb sky130_fd_sc_hd__inv_1
+xclk2 clkb 0 0 vdrv vdrv clk sky130_fd_sc_hd__inv_1
+ven en0 0 pwl(0 0 2.505u 0 2.5052u {vdd})
+ren en0 en 1k
+vrstn rstn 0 {vdd}
+
+xdut vdd 0 clk rstn en 0 0 0 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 f0 f1 valid busy ulutherm
+
+.control
+tran 5n 42.5u
+meas tran idd avg i(vdd) from=10.5u to=42.5u
+meas tran vsup avg v(vdd) from=10.5u to=42.5u
+let conv_power_uw = -idd * vsup * 1e6
+echo "conv_power_uw = $&conv_power_uw"
+.endc
+.end

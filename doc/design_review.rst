@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it. They worked concrete cases
+through the plan and its budgets by hand, and no circuit was simulated for the review. A second
+reading of the plan later added cases 9 to 12. Each row below gives the failing case, its severity,
+the fix or the reason for none, and the test or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - en rises just after a clk edge. If pd waited for the two-flop synchroniser, the integrator
+       would settle about 3 us after en, against 2 us. A bench that stepped pd from a source would
+       still report about 1 us.
+     - serious
+     - pd is NOT(en AND rst_n) through one kit nand2, asynchronous both ways. The synchroniser
+       releases rst only.
+     - wake bench: ut_ctrl as kit cells, en stepped 5 ns after a rising clk edge, timed from en.
+   * - 2
+     - The comparator read vo about 1 ns after S_az closed, when vo had shared its charge with vg
+       and kept about 6% of the state. Replica and comparator offset then became about 170 mV of
+       state error.
+     - serious
+     - One ordered chain for each clk edge in ut_sampler. cclk fires while S_o is still closed and
+       an RC window holds S_o closed at least 50 ns longer. ut_ctrl samples bs on the falling edge.
+     - settle bench prints cclk_oe_ns and oe_az_ns at every corner.
+   * - 3
+     - At ff_hot |Vtp| of the lvt input device falls to about 0.3 V, so a wide residue range pushes
+       the cascode out of saturation and int_gain fails there.
+     - serious
+     - Cint of 11 units (residue about +56/-72 mV), long input devices, cascodes sized for small
+       Vdsat at the ff_hot current.
+     - gain bench over the residue range plus 20% at every corner.
+   * - 4
+     - The self-bias current spreads 6 to 12 times over the corners, so sizing at ss_cold with a
+       2x margin put the tt total at 45 to 88 uW against 60 uW.
+     - serious
+     - Inverter sized at ss_cold for about 40 uS of gm, replica at 1/8 scale.
+     - tools/size_inverter.py prints current, gain and Vdsat at every corner; power bench at tt.
+   * - 5
+     - A synchroniser on the free-running clock and the clock-gate cell cost 74 to 84 nA in sleep
+       against 50 nA.
+     - serious
+     - Raw en enables the kit clock-gate cell ahead of every flop. The synchroniser sits behind the
+       gate and is cleared by en low.
+     - pdcurrent bench with the clock running, logic as kit cells.
+   * - 6
+     - The two-point trim magnifies the quantisation of its own readings at the band ends, and
+       the budget summed to 1.93 K.
+     - moderate
+     - osr settings of 2048 and 4096 cycles with two more LSBs (frac) for the trim readings.
+     - The model and its error bench are not built yet (listed in signoff/pending).
+   * - 7
+     - At 128 and 256 cycles quantisation alone exceeds 2.0 C, while temp_error judges 1024 cycles
+       only.
+     - moderate
+     - The limit is claimed at 1024 cycles and longer. The datasheet will give the model's error
+       at every osr setting.
+     - The model is not built yet (listed in signoff/pending).
+   * - 8
+     - The kit's pnp at 1.5 uA gives VBE of 0.794, 0.748 and 0.674 V at 0, 27 and 70 C, about
+       90 mV above the first estimate, so the -Cu·VBE step left the residue window.
+     - moderate
+     - Budgets and the residue window use the kit's figures.
+     - density bench prints mu from the same deck's DC VBE and dVBE.
+   * - 9
+     - After reset the comparator's new decision reached the bottom-plate switches while they were
+       still in phi2, so the packet just integrated was rewritten (vo at about -144 mV at 0 C).
+       Total charge still nearly balances, so the density row alone would not show it.
+     - serious
+     - ut_sampler latches bs only while the plates sit in their phi1 position (after S_az has
+       closed), and holds it through phi2.
+     - settle bench drives bs from a source, so the case is covered only by construction of the
+       latch and by the density and convert benches, which run the comparator.
+   * - 10
+     - rst released on a falling clk edge drained part of a counted packet through S_az, and on a
+       rising edge integrated an uncounted one. Either costs up to 0.62 count.
+     - serious
+     - ut_sampler latches rst in the same phi1 window as bs, and is forced into reset by pd. ut_ctrl
+       releases rst on a rising edge and counts bs from the next falling edge.
+     - density and convert benches, where the count comes from the logic and the packets from the
+       sampler.
+   * - 11
+     - A system that drops en as soon as valid rises, with clk low, leaves valid high through sleep,
+       so the next wake shows an old code as new.
+     - moderate
+     - en low clears valid and busy asynchronously. code and frac are kept.
+     - Icarus test of ut_ctrl: en dropped during valid, then woken again.
+   * - 12
+     - The wake bench with a converting modulator saw vo at the residue at 20 us, so a first-entry
+       measure passed a slow circuit and a last-exit measure failed a good one.
+     - moderate
+     - The wake bench holds the sampler and integrator in reset from a source for the whole record,
+       with pd still from ut_ctrl, and times the last exit from the 1 mV band.
+     - wake bench and tools/measure_wake.py with its tests.

@@ -1,0 +1,92 @@
+# Integrator
+
+The integrator amplifier is a cascoded CMOS inverter in nfet_01v8_lvt and pfet_01v8_lvt that
+biases itself. In phi1 S_az ties vg to vo, so the inverter sits at its own trip point and the
+summing node holds the true virtual ground. In phi2 S_o closes and the charge packet moves from vg
+onto Cint (11 unit cap_mim_m3_1, top plates on vg). There is no bias reference and no start-up
+loop, because every branch is a pair of devices conducting from rail to rail.
+
+| Port | Description |
+|---|---|
+| vdda_int | switched analog rail from ut_pwrsw |
+| vdd | always-on rail, wells of the switch PMOS |
+| vss | ground |
+| vg | summing node, top plates of Cint, Cdv and Cv |
+| vo | amplifier output, comparator inp |
+| vm | replica self-bias point, comparator inn |
+| az, azb | S_az control and complement (1 closes vg to vo) |
+| oe, oeb | S_o control and complement (1 closes vint to vo) |
+
+## Sizing
+
+With input and output tied, VGS of Mn1 plus VSG of Mp1 equals VDD, so the overdrive is set by
+the supply and the thresholds and W/L only scales the current. We sized the input pair for about
+40 uS of gm at ss_cold, which gives a closed-loop time constant near 20 ns with the 300 fF of load
+seen in phi2, and then read the power at tt. tools/size_inverter.py prints the result in the
+power and overdrive domain of "Basic Op Amp Design: Single Stage Low Gain Op Amps" (EE 435,
+Lecture 2), section "Parameter domains for characterizing amplifier performance".
+
+| Device | Type | W/L (um) | Reason |
+|---|---|---|---|
+| Mp1 | pfet_01v8_lvt | 2 x 1/1.2 | 4.2 uA at ss_cold, 11 uA at tt |
+| Mn1 | nfet_01v8_lvt | 2 x 0.42/1.2 | minimum width, trip point near mid-supply |
+| Mp2 | pfet_01v8_lvt | 20/0.5 | Vdsat 0.16 V at the ff_hot current |
+| Mn2 | nfet_01v8_lvt | 10/0.5 | Vdsat 0.11 V at the ff_hot current |
+| Replica | as above | 4 x 1/1.2 and 4 x 0.42/1.2 in series, cascodes W/8 | one eighth of the main current |
+| vbp pair | both LVT | p 0.5/9.6, n 0.42/4 | vbp 0.12 to 0.22 V below vm |
+| vbn pair | both LVT | p 0.5/1.6, n 0.42/19.2 | vbn 0.12 to 0.31 V above vm |
+| S_az, S_o | both LVT | n 0.42/0.15, p 0.42/0.35 | smallest gates with no dead zone at ss_cold |
+
+Mn1 is already at the minimum width, so a replica at W/8 cannot be drawn. The replica is made
+from the same unit fingers instead, four in series where the main devices have two in parallel. The stack settles 7 to 11 mV below the main self-bias
+point, which moves the residue window relative to the comparator threshold by that much.
+
+Headroom binds at ff_hot. There |Vtp| of Mp1 is about 0.2 V, and the stack above vo holds only
+VSG of Mp1. The cascode bias pairs are skewed diode-connected inverters, whose trip points move
+with the input overdrive. We balanced them so that Mp1 and Mn1 keep 70 to 80 mV above Vdsat at the
+self-bias point. Mp2 then keeps 0.12 V at ff_hot, which is above the 67 mV upward swing.
+
+The switches are LVT because standard-threshold gates have a dead zone around mid-supply at
+ss_cold. With them, S_o had a resistance high enough to make a +44 mV step overshoot by 0.2 V
+and ring for 270 ns. LVT switches carry more channel charge, so their injection should be
+checked in the density bench.
+
+## Results
+
+Schematic, no mismatch. Gain and phase margin come from benches/gain.sp and benches/stab.sp run
+through signoff, currents from tools/size_inverter.py.
+
+| Corner | I inverter (uA) | I total (uA) | gm (uS) | gain_db | pm_deg | UGF (MHz) |
+|---|---|---|---|---|---|---|
+| tt | 11.1 | 13.8 | 97 | 52.6 | 87.4 | 23 |
+| ss_cold | 4.2 | 5.2 | 57 | 53.2 | 86.0 | 12 |
+| ff_hot | 21.4 | 26.6 | 134 | 46.2 | 87.3 | 36 |
+
+Settling to 0.1% of a step, from a separate transient that is not part of the project benches:
+Cdv and Cv on vg, bottom plates stepped from sources through 1 kohm with 1 ns edges.
+
+| Corner | +44 mV step (ns) | -72 mV step (ns) |
+|---|---|---|
+| tt | 50 | 51 |
+| ss_cold | 80 | 92 |
+| ff_hot | 33 | 33 |
+
+## Benches
+
+benches/gain.sp finds the self-bias point as the crossing of vo and vg in an open-loop sweep,
+then sweeps vg over 8 mV around it in 1 uV steps. gain_db is the least |dvo/dvg| while vo is
+within -86/+67 mV of the self-bias point (the residue range plus 20%). The deck stops with an
+error if the sweep does not cover that window.
+
+benches/stab.sp breaks the loop at vg with three instances, because the loop closes inside the
+subcircuit. The forward instance has S_o open, its vg driven through 1 F and held at the
+self-bias point by a 1 GH inductor from vo. The feedback instance has S_o closed, its vo follows
+the forward vo through a controlled source, and its vg is the return node with Cdv and Cv on it.
+A third instance with S_o open and the same gate signal takes away the amplifier's own output
+current, so the forward vo carries the current into S_o and Cint alone. pm_deg is read where
+|v(return)/v(vg)| crosses 0 dB.
+
+## Not yet run
+
+- The crossings (fast and hot at 1.62 V, slow and cold at 1.98 V) and mismatch.
+- Charge injection of S_az and S_o in the whole-circuit density bench.
