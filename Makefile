@@ -16,9 +16,12 @@ define run_testbench
 	tail -n 1 $(2) | grep -Eq '^[0-9]+ passed, 0 failed$$'
 endef
 
-.PHONY: all logic logic-test logic-test-gates cosim clean-logic
+.PHONY: all logic logic-test logic-test-gates cosim convert test clean clean-logic
 
 all: logic logic-test logic-test-gates cosim
+
+TEMP ?= 27
+CORNER ?= tt
 
 # SYNTHESIS
 
@@ -59,3 +62,26 @@ $(LOGIC)/ut_ctrl_cosim.vvp: tb/ut_ctrl_cosim_top.sv rtl/ut_ctrl.sv
 
 clean-logic:
 	rm -rf $(LOGIC)
+
+# MAIN JOB
+# One 1024-cycle conversion of the whole circuit on transistors, logic in d_cosim.
+convert: cosim
+	@start=$$(date +%s); \
+	signoff sim signoff/ulutherm.toml convert --corner $(CORNER) --at temp=$(TEMP) -j 1 \
+	    --out build/convert/$(CORNER)_$(TEMP) > build/convert_$(CORNER)_$(TEMP).log 2>&1; \
+	status=$$?; \
+	grep -E '^ *(code|mu|density_err) *=' -r build/convert/$(CORNER)_$(TEMP) --include='*.log' -h | sort -u; \
+	echo "conversion at $(CORNER), $(TEMP) C took $$(( $$(date +%s) - start )) s"; \
+	test $$status -eq 0
+
+# TESTS
+test: build/pydeps.stamp logic-test logic-test-gates
+	$(PYTHON) -m pytest -q tests
+
+build/pydeps.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+clean:
+	rm -rf build

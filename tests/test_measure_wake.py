@@ -5,7 +5,7 @@ import pytest
 
 import measure_wake
 import rawfile
-from conftest import pwl, raw_bytes
+from conftest import pulse_train, pwl, raw_bytes
 
 TAU = 100e-9
 EN_EDGE = 1.001e-6                      # middle of a 2 ns en ramp
@@ -127,3 +127,65 @@ def test_drift_reads_as_late(write_raw):
     vo = 0.9 + 0.1 * np.maximum(TIME - EN_EDGE, 0) / 20e-6
     figures = _measure(write_raw, {"time": TIME, "en": _enable(), "vo": vo})
     assert figures["wake_us"] == pytest.approx(19.8, rel=1e-3)
+
+
+# SEVERAL OUTPUTS, CLOCK BLANKING AND A GIVEN START
+
+@pytest.mark.parametrize("order", [("vo", "vm"), ("vm", "vo")])
+def test_slowest_output_in_either_order(write_raw, order):
+    after = np.maximum(TIME - EN_EDGE, 0)
+    vm = 0.9 - 0.9 * np.exp(-after / (3 * TAU))
+    columns = {"time": TIME, "en": _enable(), "vo": _recovery(0.0), "vm": vm}
+    figures = _measure(write_raw, columns, outputs=order)
+    assert figures["wake_us"] == pytest.approx(3 * TAU * math.log(900) * 1e6, rel=1e-3)
+
+
+def _clocked_columns():
+    # clk rises every 1 us from 0.3 us after en and falls 500 ns later. Each rise kicks vo by
+    # 20 mV for 250 ns, which the blanking must hide and the falling edges must not start.
+    rises = EN_EDGE + 0.3e-6 + 1e-6 * np.arange(19)
+    edges = np.sort(np.concatenate((rises, rises + 0.5e-6)))
+    clk = pwl(TIME, pulse_train(edges, 1.8))
+    kick = np.zeros_like(TIME)
+    for rise in rises:
+        kick[(TIME >= rise) & (TIME <= rise + 250e-9)] = 20e-3
+    return {"time": TIME, "en": _enable(), "clk": clk, "vo": _recovery(0.0) + kick}
+
+
+def test_blanking_after_rising_clock_edges(write_raw):
+    columns = _clocked_columns()
+    figures = _measure(write_raw, columns, clock="clk", blank=300e-9)
+    assert figures["wake_us"] == pytest.approx(TAU * math.log(900) * 1e6, rel=1e-3)
+
+
+def test_short_blanking_leaves_the_kicks_in(write_raw):
+    columns = _clocked_columns()
+    figures = _measure(write_raw, columns, clock="clk", blank=150e-9)
+    assert figures["wake_us"] > 18
+
+
+def test_start_and_figure_name_from_command_line(write_raw, run_script):
+    start = 2e-6
+    after = np.maximum(TIME - start, 0)
+    vo = 0.9 - 0.9 * np.exp(-after / TAU)
+    path = write_raw("startup.raw", {"time": TIME, "vo": vo})
+    result = run_script("measure_wake.py", path, "--start-us", "2", "--figure", "startup_us")
+    assert result.returncode == 0, result.stderr
+    assert list(result.figures) == ["startup_us"]
+    assert result.figures["startup_us"] == pytest.approx(TAU * math.log(900) * 1e6, rel=1e-3)
+
+
+def test_start_outside_record_fails(run_script, tmp_path):
+    path = tmp_path / "startup.raw"
+    path.write_bytes(raw_bytes({"time": TIME, "vo": _recovery(0.0)}))
+    result = run_script("measure_wake.py", path, "--start-us", "50")
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_blanking_needs_a_clock(run_script, tmp_path):
+    path = tmp_path / "wake.raw"
+    path.write_bytes(raw_bytes({"time": TIME, "en": _enable(), "vo": _recovery(0.0)}))
+    result = run_script("measure_wake.py", path, "--blank-ns", "300")
+    assert result.returncode != 0
+    assert result.stdout == ""
