@@ -28,6 +28,9 @@ cw_rst rst 0 15f
 xpwr_ref vdd 0 0 ref_fe ref_int ut_pwrsw
 xfe_ref ref_fe 0 vbe1 vbe8 ut_frontend
 
+* SAVED VECTORS
+.save v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(valid) v(vbe1) v(vbe8) v(vdd)
+
 .control
 tran 5n 1040u
 meas tran vbe avg v(vbe1) from=1u to=1039u

@@ -27,6 +27,9 @@ cw_rst rst 0 15f
 xpwr_ref vdd 0 0 ref_fe ref_int ut_pwrsw
 xfe_ref ref_fe 0 vbe1 vbe8 ut_frontend
 
+* SAVED VECTORS
+.save v(clk) v(rst) v(bs) v(vbe1) v(vbe8)
+
 .control
 tran 5n 140u
 write density.raw v(clk) v(rst) v(bs)

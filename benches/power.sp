@@ -18,6 +18,9 @@ vrstn rstn 0 {vdd}
 
 xdut vdd 0 clk rstn en 0 0 0 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 f0 f1 valid busy ulutherm
 
+* SAVED VECTORS
+.save v(vdd) vdd#branch
+
 .control
 tran 5n 42.5u
 meas tran idd avg i(vdd) from=10.5u to=42.5u

@@ -36,6 +36,9 @@ cw_oe oe 0 10f
 cw_oeb oeb 0 10f
 cw_cclk cclk 0 10f
 
+* SAVED VECTORS
+.save v(clk) v(vo) v(cclk) v(oe) v(az)
+
 .control
 tran 1n 21u 0 1n
 write settle.raw v(clk) v(vo) v(cclk) v(oe) v(az)

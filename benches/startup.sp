@@ -1,6 +1,5 @@
 integrator start-up from a supply ramp with pd low and rst high
 .option noopiter
-.option reltol=1e-4
 
 * SUPPLY RAMP AND CONTROLS
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -14,6 +13,9 @@ xrst 0 0 0 vdd vdd rst sky130_fd_sc_hd__inv_1
 
 .include ip/ulutherm_afe.sp
 xafe vdd 0 clk pd rst bs vo vm ulutherm_afe
+
+* SAVED VECTORS
+.save v(clk) v(vo) v(vm)
 
 .control
 tran 5n 30u

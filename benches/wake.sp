@@ -19,6 +19,9 @@ rrst rst0 rst 1k
 xctrl vdd 0 clk rstn en 0 0 0 bs pd ctrl_rst c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 f0 f1 valid busy ut_ctrl
 xafe vdd 0 clk pd rst bs vo vm ulutherm_afe
 
+* SAVED VECTORS
+.save v(en) v(vo) v(pd) v(clk)
+
 .control
 tran 5n 22.505u
 write wake.raw v(en) v(vo) v(pd) v(clk)

@@ -21,10 +21,10 @@ xcd2 ramp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcd3 ramp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcd4 ramp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * ramp is cleared at once when clk falls, so the next window starts from zero
-mclr ramp cgn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmclr ramp cgn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * long-channel detector limits crowbar current on the slow ramp to about 1 uA
-mpdet rampb ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-mndet rampb ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmpdet rampb ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmndet rampb ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xwin rampb cgn vss vss vdd vdd win sky130_fd_sc_hd__nor2_1
 xwinb win vss vss vdd vdd winb sky130_fd_sc_hd__inv_1
 
@@ -82,13 +82,13 @@ xsv1b sv1 vss vss vdd vdd sv1b sky130_fd_sc_hd__inv_1
 
 * BOTTOM-PLATE SWITCHES
 * transmission gates on the vbe nodes, which sit near 0.8 V; about 3 kohm, under 2 ns against Cdv
-mdv1n vbe1 ph1 bdv vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-mdv1p vbe1 sdv1b bdv vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-mdv8n vbe8 sdv8 bdv vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-mdv8p vbe8 sdv8b bdv vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-mv1n vbe1 sv1 bv vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-mv1p vbe1 sv1b bv vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-mv0n bv sv0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdv1n vbe1 ph1 bdv vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdv1p vbe1 sdv1b bdv vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdv8n vbe8 sdv8 bdv vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdv8p vbe8 sdv8b bdv vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmv1n vbe1 sv1 bv vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmv1p vbe1 sv1b bv vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmv0n bv sv0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * SAMPLING CAPACITORS
 * Cdv is ten units (alpha), Cv one unit; top plates on vg

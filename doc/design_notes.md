@@ -74,3 +74,20 @@ the fix now in the sources. Figures are from the schematic at the corner named, 
 - Cause: at 1.62 V and 0 C neither device of the transmission gate conducts well near
   mid-supply.
 - Fix: S_az and S_o use nfet_01v8_lvt and pfet_01v8_lvt.
+
+## Density read 0.10 to 0.15 high in the whole circuit
+
+- Seen: the first density runs at tt gave 0.492, 0.586 and 0.625 against mu of 0.388, 0.435 and
+  0.482 at 0, 35 and 70 C. A 33-cycle run with the phases saved showed every bs = 0 packet after
+  a bs = 1 cycle at about +110 mV, against +50.8 mV for one after bs = 0.
+- Cause: the bs latch (dlxbp) in ut_sampler changed state while its gate was low, in the one
+  time step in which the comparator window ended, so Cv returned to vss with S_o still closed.
+  Nothing in the circuit drives the latch then, and the flip moved with the simulator settings:
+  it was there at reltol 1e-3 with steps of 1 or 5 ns, at chgtol 1e-15, and with gear, and gone
+  at reltol 1e-4 with 5 ns steps. The kit cells inside ut_sampler are simulated from the kit's
+  netlist without junction areas or wiring, so the latch's storage nodes carry well under a
+  femtofarad and Newton can settle them in the other state. This is a simulation fault, not a
+  circuit one.
+- Fix: every sign-off simulation runs at reltol 1e-4, set once in the configuration. With it the
+  same 33 cycles gave +50.8 and -68.6 mV packets throughout. The cost is about twice the run
+  time.
