@@ -64,15 +64,13 @@ clean-logic:
 	rm -rf $(LOGIC)
 
 # MAIN JOB
-# One 1024-cycle conversion of the whole circuit on transistors, logic in d_cosim.
+# One 1024-cycle conversion of the whole circuit on transistors, logic in d_cosim. signoff prints
+# the bench's code, mu and density_err.
 convert: cosim
 	@start=$$(date +%s); \
 	signoff sim signoff/ulutherm.toml convert --corner $(CORNER) --at temp=$(TEMP) -j 1 \
-	    --out build/convert/$(CORNER)_$(TEMP) > build/convert_$(CORNER)_$(TEMP).log 2>&1; \
-	status=$$?; \
-	grep -E '^ *(code|mu|density_err) *=' -r build/convert/$(CORNER)_$(TEMP) --include='*.log' -h | sort -u; \
-	echo "conversion at $(CORNER), $(TEMP) C took $$(( $$(date +%s) - start )) s"; \
-	test $$status -eq 0
+	    --out build/convert/$(CORNER)_$(TEMP) || exit 1; \
+	echo "conversion at $(CORNER) and $(TEMP) C took $$(( $$(date +%s) - start )) s"
 
 # TESTS
 test: build/pydeps.stamp logic-test logic-test-gates
