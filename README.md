@@ -35,6 +35,17 @@ SystemVerilog, mapped to sky130_fd_sc_hd by Yosys.
                                                                     └─────────┘
 ```
 
+## Results
+
+Every figure below is from the schematic (transistors with junction areas and estimated wire
+loads), simulated in ngspice by `signoff sim` on the bench named in the row. No block is drawn
+yet, so nothing here comes from an extracted layout, and the model is not built. A row marked
+pending stands in signoff/pending.
+
+RESULTS_TABLE
+
+## Blocks
+
 | File | Contents |
 |---|---|
 | ip/ut_frontend.sp | pnp_05v5 pair of one and eight instances, each fed by about 520 kohm of res_xhigh_po |
@@ -60,15 +71,6 @@ SystemVerilog, mapped to sky130_fd_sc_hd by Yosys.
 | valid | out | one-cycle pulse when code is updated, cleared at once by en low |
 | busy | out | high from wake to the end of the last conversion, cleared at once by en low |
 
-## Results
-
-Every figure below is from the schematic (transistors with junction areas and estimated wire
-loads), simulated in ngspice by `signoff sim` on the bench named in the row. No block is drawn
-yet, so nothing here comes from an extracted layout, and the model is not built. A row marked
-pending stands in signoff/pending.
-
-RESULTS_TABLE
-
 ## Set-up and use
 
 The project needs the tools of the machine image: ngspice 45 with d_cosim, Icarus Verilog 13,
@@ -93,6 +95,5 @@ scripts' pytest cases and the logic testbench on the RTL and on the synthesised 
 
 ## Documents
 
-- Design review table: doc/design_review.rst
-- Design failures with cause and fix: doc/design_notes.md
-- Integrator sizing: doc/integrator.md
+The design review table, the design notes (each design failure with its cause and fix) and the
+integrator's sizing notes are kept in doc/.
