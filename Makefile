@@ -16,7 +16,7 @@ define run_testbench
 	tail -n 1 $(2) | grep -Eq '^[0-9]+ passed, 0 failed$$'
 endef
 
-.PHONY: all logic logic-test logic-test-gates cosim convert test clean clean-logic
+.PHONY: all logic logic-test logic-test-gates cosim convert crossings test clean clean-logic
 
 all: logic logic-test logic-test-gates cosim
 
@@ -71,6 +71,15 @@ convert: cosim
 	signoff sim signoff/ulutherm.toml convert --corner $(CORNER) --at temp=$(TEMP) -j 1 \
 	    --out build/convert/$(CORNER)_$(TEMP) || exit 1; \
 	echo "conversion at $(CORNER) and $(TEMP) C took $$(( $$(date +%s) - start )) s"
+
+# CROSSED CORNERS
+# The shortest benches at the corners of benches/crossings.toml, outside CI, two runs at a time.
+# The results are recorded in doc/crossings.md.
+CROSSINGS := ff_hot_lowvdd,ss_cold_passlow,ff_hot_passhigh
+
+crossings: logic
+	signoff sim benches/crossings.toml gain stab settle startup wake --corner $(CROSSINGS) -j 2 \
+	    --out build/crossings
 
 # TESTS
 test: build/pydeps.stamp logic-test logic-test-gates

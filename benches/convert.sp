@@ -1,4 +1,8 @@
 one 1024-cycle conversion read from the decimation counter, logic in d_cosim
+* Extracted netlists for the kit cells inside ut_sampler; see benches/kit_cells.sp
+.include benches/kit_cells.sp
+vkit vkit 0 {vdd}
+xkit vkit 0 ut_kit_cells
 .option noopiter
 .include ip/ulutherm_afe.sp
 .include benches/ut_ctrl_cosim.sp

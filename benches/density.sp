@@ -1,4 +1,8 @@
 ones-density over 128 cycles, whole circuit with the logic in d_cosim
+* Extracted netlists for the kit cells inside ut_sampler; see benches/kit_cells.sp
+.include benches/kit_cells.sp
+vkit vkit 0 {vdd}
+xkit vkit 0 ut_kit_cells
 .option noopiter
 .include ip/ulutherm_afe.sp
 .include benches/ut_ctrl_cosim.sp
@@ -28,11 +32,12 @@ xpwr_ref vdd 0 0 ref_fe ref_int ut_pwrsw
 xfe_ref ref_fe 0 vbe1 vbe8 ut_frontend
 
 * SAVED VECTORS
-.save v(clk) v(rst) v(bs) v(vbe1) v(vbe8)
+* vo against vg, the amplifier's input, gives the integrator state at each comparator decision.
+.save v(clk) v(rst) v(bs) v(vo) v(xafe.vg) v(vbe1) v(vbe8)
 
 .control
 tran 5n 140u
-write density.raw v(clk) v(rst) v(bs)
+write density.raw v(clk) v(rst) v(bs) v(vo) v(xafe.vg)
 meas tran vbe1_dc avg v(vbe1) from=1u to=139u
 meas tran vbe8_dc avg v(vbe8) from=1u to=139u
 let vbe1_s = vbe1_dc

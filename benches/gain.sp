@@ -37,10 +37,11 @@ let hi = vg_bias + 4m
 set vo_bias = $&vg_bias
 
 * GAIN OVER THE RESIDUE RANGE
-* residue +56/-72 mV around the self-bias point, plus 20%
+* The largest packets of the settle bench (+59 mV at ff_hot, -72 mV at ss_cold) plus 30 mV for the
+* comparator's threshold offset, which moves the whole residue window (about +27 mV at ff_hot).
 dc vg $&lo $&hi 1u
-let vo_top = $vo_bias + 0.067
-let vo_bottom = $vo_bias - 0.086
+let vo_top = $vo_bias + 0.090
+let vo_bottom = $vo_bias - 0.105
 if vecmax(v(vo)) < vo_top
   echo "error: sweep does not reach the top of the residue range"
   quit 1

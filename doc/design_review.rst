@@ -37,7 +37,8 @@ the fix or the reason for none, and the test or run that covers it now.
      - serious
      - Cint of 11 units (residue about +56/-72 mV), long input devices, cascodes sized for small
        Vdsat at the ff_hot current.
-     - gain bench over the residue range plus 20% at every corner.
+     - gain bench over -105/+90 mV around the self-bias point at every corner, and the density
+       bench's residue rows.
    * - 4
      - The self-bias current spreads 6 to 12 times over the corners, so sizing at ss_cold with a
        2x margin put the tt total at 45 to 88 uW against 60 uW.
@@ -77,8 +78,9 @@ the fix or the reason for none, and the test or run that covers it now.
      - serious
      - ut_sampler latches bs only while the plates sit in their phi1 position (after S_az has
        closed), and holds it through phi2.
-     - settle bench drives bs from a source, so the case is covered only by construction of the
-       latch and by the density and convert benches, which run the comparator.
+     - density bench: tools/measure_density.py prints the integrator state (vo - vg) at each
+       rising clk edge, and the project's rows residue_top and residue_bottom hold it inside the
+       gain bench's range of +90/-105 mV at every corner and at 0, 35 and 70 C.
    * - 10
      - rst released on a falling clk edge drained part of a counted packet through S_az, and on a
        rising edge integrated an uncounted one. Either costs up to 0.62 count.

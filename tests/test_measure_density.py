@@ -111,6 +111,71 @@ def test_hierarchical_node_names(run_script, tmp_path):
     assert result.figures["mu"] == pytest.approx(MU, rel=1e-5)
 
 
+# RESIDUE AT THE RISING EDGES
+
+def _with_residue(counted, states, far=0.3):
+    # vo holds ref + state from 200 ns before each rising edge after the release to 20 ns after it,
+    # and sits far from ref everywhere else, before the release and after the counted edges.
+    columns = _tran_columns(counted)
+    time = columns["time"]
+    ref = 0.9 + 0.01 * time / time[-1]
+    offset = np.full(time.size, far)
+    for index, state in enumerate(states):
+        edge = (RELEASE_CYCLE + 1 + index) * PERIOD
+        offset[(time >= edge - 200e-9) & (time <= edge + 20e-9)] = state
+    columns["v(vo)"] = ref + offset
+    columns["v(xafe.vg)"] = ref
+    return columns
+
+
+@pytest.mark.parametrize("states", [
+    [0.044, -0.072, 0.021, -0.050] * 4,
+    [-0.072, 0.044, -0.050, 0.021] * 4,
+    [0.061, -0.012, 0.030, -0.040] * 4,
+])
+def test_residue_range_known(write_raw, states):
+    counted = _counted_bits(16)
+    tran = _with_residue(counted, states)
+    figures = _measure(write_raw, tran, _op_columns(), cycles=16, residue=("vo", "xafe.vg"))
+    assert figures["residue_top_mv"] == pytest.approx(1e3 * max(states), abs=1e-6)
+    assert figures["residue_bottom_mv"] == pytest.approx(1e3 * min(states), abs=1e-6)
+    assert figures["ones"] == np.count_nonzero(counted)
+
+
+def test_residue_sign_follows_order(write_raw):
+    states = [0.044, -0.072] * 8
+    tran = _with_residue(_counted_bits(16), states)
+    figures = _measure(write_raw, tran, _op_columns(), cycles=16, residue=("xafe.vg", "vo"))
+    assert figures["residue_top_mv"] == pytest.approx(72.0, abs=1e-6)
+    assert figures["residue_bottom_mv"] == pytest.approx(-44.0, abs=1e-6)
+
+
+def test_residue_counts_only_the_counted_edges(write_raw):
+    # The 17th edge after the release carries a state outside the range of the first 16
+    states = [0.02, -0.03] * 8 + [0.2]
+    tran = _with_residue(_counted_bits(16), states)
+    figures = _measure(write_raw, tran, _op_columns(), cycles=16, residue=("vo", "xafe.vg"))
+    assert figures["residue_top_mv"] == pytest.approx(20.0, abs=1e-6)
+    assert figures["residue_bottom_mv"] == pytest.approx(-30.0, abs=1e-6)
+
+
+def test_residue_command_line(run_script, tmp_path):
+    states = [0.044, -0.072, 0.021, -0.050] * 4
+    (tmp_path / "density.raw").write_bytes(raw_bytes(_with_residue(_counted_bits(16), states)))
+    (tmp_path / "density_op.raw").write_bytes(raw_bytes(_op_columns(), plotname="Operating Point"))
+    result = run_script("measure_density.py", "--cycles", "16", "--residue", "vo", "xafe.vg",
+                        signoff_dir=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert list(result.figures) == ["ones", "density", "mu", "density_err",
+                                    "residue_top_mv", "residue_bottom_mv"]
+    assert result.figures["residue_bottom_mv"] == pytest.approx(-72.0, abs=1e-4)
+
+
+def test_residue_missing_signal_fails(run_script, tmp_path):
+    tran, op = _good_files(16)
+    _fails(run_script, tmp_path, tran, op, "--cycles", "16", "--residue", "vo", "xafe.vg")
+
+
 # FAILURES
 
 def _fails(run_script, tmp_path, tran, op, *options):

@@ -91,3 +91,42 @@ the fix now in the sources. Figures are from the schematic at the corner named, 
 - Fix: every sign-off simulation runs at reltol 1e-4, set once in the configuration. With it the
   same 33 cycles gave +50.8 and -68.6 mV packets throughout. The cost is about twice the run
   time.
+
+## Wake read 2.32 us at ff_hot
+
+- Seen: the wake bench at ff_hot and the default reltol of 1e-3 gave 2.32 us, against 0.297 and
+  0.325 us at tt and ss_cold. vo rang by about +/-1.1 mV from one time step to the next near
+  4.8 us, long after the bias had settled, and the last exit from the 1 mV band fell there.
+- Cause: trapezoidal integration ringing on the fast corner's stiff nodes at the loose
+  tolerance, not a movement of the circuit: the ringing alternated sign every step.
+- Fix: none in the circuit. At the sign-off reltol of 1e-4 (see the previous note) the same bench
+  gave 0.296 us at ff_hot (signoff sim wake --corner ff_hot, schematic).
+
+## Density 0.016 high at ff_hot: the bs latch flipped again
+
+- Seen: density at ff_hot read 0.0160 and 0.0155 at 35 and 70 C (0.0011 at 0 C), at reltol 1e-4.
+  A rerun with vo and vg saved showed packets of +53.0 and -67.6 mV, and in five of 128 cycles a
+  packet of +135 mV or -115 mV. In each, bsl (the bs latch output) changed in one time step about
+  4 ns before oe fell, with its gate ph1d low and bs steady for 40 ns. The state then reached
+  +125 mV, twice the planned residue.
+- Cause: the same numerical flip as in the note above. The latch's storage nodes had no junction
+  or wiring capacitance, because the kit cells inside ut_sampler reached ngspice from the kit's
+  plain netlist; the tighter reltol had only made the flip rarer.
+- Fix: benches/kit_cells.sp instantiates each kit cell used inside the blocks once, on its own
+  supply pin, so that signoff supplies their extracted netlists. ngspice keeps the first
+  definition and ignores the plain one (its log says so for each cell). The same 128 cycles at
+  ff_hot and 35 C then gave density_err 0.0004, with packets of only +53.0 and -67.7 mV. Runs
+  take about 1.8 times as long.
+
+## Residue window sat 27 mV above the comparator's reference at ff_hot
+
+- Seen: with the latch fixed, the state at ff_hot and 35 C still reached +69.4 mV, above the
+  +67 mV to which the gain bench then proved int_gain. A state of +16.4 mV was judged low and one
+  of +18.9 mV high, with vm 10.5 mV below vg: the comparator's threshold sat about 27 mV above vm.
+- Cause: the residue budget of the plan (+56/-72 mV plus 20%) has no term for the comparator's
+  threshold offset, which moves the whole window. In a first-order loop the offset costs no
+  accuracy, only headroom.
+- Fix: the gain bench proves int_gain over -105/+90 mV (the largest packets of the settle bench
+  plus 30 mV), and the residue rows hold the state to that range. Over -105/+100 mV, a little
+  wider, the gain was 52.1, 53.0 and 43.7 dB at tt, ss_cold and ff_hot (signoff sim gain,
+  schematic; the gain bench has no kit cells, so the change above does not touch it).

@@ -44,7 +44,7 @@ point, which moves the residue window relative to the comparator threshold by th
 Headroom binds at ff_hot. There |Vtp| of Mp1 is about 0.2 V, and the stack above vo holds only
 VSG of Mp1. The cascode bias pairs are skewed diode-connected inverters, whose trip points move
 with the input overdrive. We balanced them so that Mp1 and Mn1 keep 70 to 80 mV above Vdsat at the
-self-bias point. Mp2 then keeps 0.12 V at ff_hot, which is above the 67 mV upward swing.
+self-bias point. Mp2 then keeps 0.12 V at ff_hot, which is above the 90 mV upward swing that the gain bench covers.
 
 The switches are LVT because standard-threshold gates have a dead zone around mid-supply at
 ss_cold. With them, S_o had a resistance high enough to make a +44 mV step overshoot by 0.2 V
@@ -75,7 +75,8 @@ Cdv and Cv on vg, bottom plates stepped from sources through 1 kohm with 1 ns ed
 
 benches/gain.sp finds the self-bias point as the crossing of vo and vg in an open-loop sweep,
 then sweeps vg over 8 mV around it in 1 uV steps. gain_db is the least |dvo/dvg| while vo is
-within -86/+67 mV of the self-bias point (the residue range plus 20%). The deck stops with an
+within -105/+90 mV of the self-bias point: the largest packets of the settle bench plus 30 mV for
+the comparator's threshold offset, which moves the residue window. The deck stops with an
 error if the sweep does not cover that window.
 
 benches/stab.sp breaks the loop at vg with three instances, because the loop closes inside the

@@ -1,0 +1,35 @@
+# Crossed corners
+
+`make crossings` runs the shortest benches (gain, stab, settle, startup, wake) at the three corners
+of benches/crossings.toml, outside CI:
+
+| Corner | Process | VDD | Temp | Passives |
+|---|---|---|---|---|
+| ff_hot_lowvdd | ff | 1.62 V | 70 C | low |
+| ss_cold_passlow | ss | 1.62 V | 0 C | low |
+| ff_hot_passhigh | ff | 1.98 V | 70 C | high |
+
+Slow and cold at the low supply is the sign-off corner ss_cold, so it is not repeated here.
+
+## Run of 2026-12-25
+
+Schematic, `signoff sim benches/crossings.toml gain stab settle startup wake` with the three
+corners above. This run was made before two later changes: the benches that run ut_sampler did
+not yet include benches/kit_cells.sp (the sampler's kit cells came from the kit's plain
+netlist), and the gain bench measured over -86/+67 mV instead of -105/+90 mV. It has not been
+repeated since.
+
+| Row (limit) | ff_hot_lowvdd | ss_cold_passlow | ff_hot_passhigh | Met |
+|---|---|---|---|---|
+| wake_us (max 2) | 0.298 | 0.298 | 0.296 | yes |
+| gain_db (min 40) | 45.9 | 53.2 | 46.2 | yes |
+| settle_ns (max 400) | 95.9 | 243.0 | 102.4 | yes |
+| pm_deg (min 60) | 87.1 | 85.0 | 88.0 | yes |
+| startup_us (max 2) | 0.015 | 0.047 | 0.018 | yes |
+
+The settle bench also printed, in the same order of corners: packets of +57.7/-61.6,
++46.0/-72.4 and +58.3/-62.3 mV; cclk to oe falling 64.4, 71.8 and 106.7 ns (at least 50 ns
+needed); oe falling to az rising 0.44, 0.31 and 0.31 ns.
+
+Not run at the crossings: the density and convert benches, so the front end and the
+comparator's decisions have not been simulated at these corners.
