@@ -1,12 +1,8 @@
-* Kit cells used inside the blocks, one instance of each, for every bench that runs ut_sampler.
-* signoff supplies extracted netlists of the kit cells (junction areas and wiring capacitance)
-* only for those a deck instantiates itself. The cells inside ut_sampler would otherwise reach
-* ngspice from the kit's plain netlist, whose storage nodes carry almost no capacitance, and a
-* closed latch could then settle in its other state. ngspice keeps the first definition of a
-* subcircuit and ignores the later plain one (its log says "redefinition of .subckt ... ignored"),
-* so these instances give the cells inside the block the extracted netlists. Inputs are tied low,
-* outputs are left open, and the cells sit on their own supply pin so that they add nothing to a
-* measured supply current.
+* KIT CELLS OF THE BLOCKS
+* signoff extracts only the kit cells a deck instantiates, and the plain netlist leaves the latch
+* nodes in ut_sampler with almost no capacitance, so a closed latch can settle in its other state.
+* One instance of each here comes first in the netlist, and ngspice ignores the later plain copy.
+* Their own supply pin keeps them out of any measured current.
 .subckt ut_kit_cells vkit vss
 xinv1 vss vss vss vkit vkit inv1 sky130_fd_sc_hd__inv_1
 xinv2 vss vss vss vkit vkit inv2 sky130_fd_sc_hd__inv_2

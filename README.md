@@ -91,9 +91,11 @@ scripts' pytest cases and the logic testbench on the RTL and on the synthesised 
     make test
 
 `bash .ci/run` is what CI runs: it builds everything from source, runs `make test`, then
-`signoff run` on each configuration in signoff/, and prints signoff/pending.
+`signoff run` on each configuration in signoff/, and prints signoff/pending. `make crossings`
+runs the shortest benches at crossed corners outside CI (doc/crossings.md).
 
 ## Documents
 
-The design review table, the design notes (each design failure with its cause and fix) and the
-integrator's sizing notes are kept in doc/.
+The design review table, the design notes (each design failure with its cause and fix), the
+integrator's sizing notes, the crossed-corner runs and the record of each attempt at a missed row
+(doc/attempts/) are kept in doc/.

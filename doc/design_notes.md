@@ -130,3 +130,15 @@ the fix now in the sources. Figures are from the schematic at the corner named, 
   plus 30 mV), and the residue rows hold the state to that range. Over -105/+100 mV, a little
   wider, the gain was 52.1, 53.0 and 43.7 dB at tt, ss_cold and ff_hot (signoff sim gain,
   schematic; the gain bench has no kit cells, so the change above does not touch it).
+
+## The front-end rail jumped to -1.8 V in one time step at ss_cold and 70 C
+
+- Seen: with the extracted kit cells, density at ss_cold and 70 C read 0.339, the state reached
+  +902 mV, and packets of -134 and +930 mV followed. A 12-cycle rerun with the rails saved
+  reproduced it at 17.616 us: in one time step vdda_fe went from 1.61 to -1.76 V (then -2.11 V)
+  and vbe1 from 0.686 to 2.69 V, with every logic node steady and the header on. No circuit can
+  hold vdda_fe below vss with a conducting header, so this is a wrong solution that the
+  simulator accepted, not a behaviour of the circuit. The front end's res_xhigh_po is a
+  behavioural resistor whose value depends on its own voltage and on its substrate bias.
+- The same 12 cycles were clean (state within +58/-26 mV) with the maximum time step cut from 5 to
+  2 ns, and with gear integration; they were not with rshunt = 1e12 or trtol = 1.
