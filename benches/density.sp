@@ -36,7 +36,8 @@ xfe_ref ref_fe 0 vbe1 vbe8 ut_frontend
 .save v(clk) v(rst) v(bs) v(vo) v(xafe.vg) v(vbe1) v(vbe8)
 
 .control
-tran 5n 140u
+* A 2 ns largest step: at 5 ns the solver once accepted the front-end rail at -1.8 V (design notes)
+tran 2n 140u
 write density.raw v(clk) v(rst) v(bs) v(vo) v(xafe.vg)
 meas tran vbe1_dc avg v(vbe1) from=1u to=139u
 meas tran vbe8_dc avg v(vbe8) from=1u to=139u
