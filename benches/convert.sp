@@ -34,6 +34,7 @@ xfe_ref ref_fe 0 vbe1 vbe8 ut_frontend
 
 * SAVED VECTORS
 .save v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(valid) v(vbe1) v(vbe8) v(vdd)
++ v(xafe.vdda_fe)
 
 .control
 tran 5n 1040u
@@ -53,6 +54,8 @@ meas tran b7 find v(c7) at=1039u
 meas tran b8 find v(c8) at=1039u
 meas tran b9 find v(c9) at=1039u
 meas tran vsup avg v(vdd) from=1030u to=1039u
+* The front-end rail while converting: a solver jump of the kind seen once at 5 ns steps shows here
+meas tran fe_min min v(xafe.vdda_fe) from=10u to=1039u
 let half = vsup / 2
 let code = (b0 gt half) + 2*(b1 gt half) + 4*(b2 gt half) + 8*(b3 gt half) + 16*(b4 gt half) + 32*(b5 gt half) + 64*(b6 gt half) + 128*(b7 gt half) + 256*(b8 gt half) + 512*(b9 gt half)
 let density_err = abs(code / 1024 - mu)

@@ -142,3 +142,18 @@ the fix now in the sources. Figures are from the schematic at the corner named, 
   behavioural resistor whose value depends on its own voltage and on its substrate bias.
 - The same 12 cycles were clean (state within +58/-26 mV) with the maximum time step cut from 5 to
   2 ns, and with gear integration; they were not with rshunt = 1e12 or trtol = 1.
+- Fix: the density bench runs at a 2 ns largest step (`tran 2n 140u`).
+
+## The conversion run would have taken about six hours
+
+- Seen: with the extracted kit cells and reltol 1e-4, 12 us of the density bench at tt and 35 C
+  took 284 s of CPU (ngspice's rusage: 8218 accepted and 2586 rejected time points, 36434
+  iterations, 227 s of it loading the 453 MOSFETs' models). At that rate the 1040 us conversion
+  run needs about six hours, past its time-out.
+- Cause: reltol 1e-4 had been set for the latch flips in ut_sampler, which came from latch nodes
+  without capacitance; the kit cells' extracted netlists removed that cause, but the tighter
+  tolerance stayed.
+- Fix: the sign-off runs at ngspice's default reltol of 1e-3 (185 s of CPU for the same 12 us), and
+  the conversion bench comes first in the configuration, as the longest run. The conversion bench
+  keeps a 5 ns largest step and prints the front-end rail's lowest value (fe_min), so that a jump
+  like the one above would show in its log.
