@@ -92,7 +92,7 @@ scripts' pytest cases and the logic testbench on the RTL and on the synthesised 
 
 `bash .ci/run` is what CI runs: it builds everything from source, runs `make test`, then
 `signoff run` on each configuration in signoff/, and prints signoff/pending. `make crossings`
-runs the shortest benches at crossed corners outside CI (doc/crossings.md).
+runs the shortest benches at crossed corners outside CI; its results are in "Crossed corners" in doc/.
 
 ## Documents
 

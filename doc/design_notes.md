@@ -154,6 +154,9 @@ the fix now in the sources. Figures are from the schematic at the corner named, 
   without capacitance; the kit cells' extracted netlists removed that cause, but the tighter
   tolerance stayed.
 - Fix: the sign-off runs at ngspice's default reltol of 1e-3 (185 s of CPU for the same 12 us), and
-  the conversion bench comes first in the configuration, as the longest run. The conversion bench
+  the conversion bench comes first in the configuration, as the longest run. The wake and
+  start-up benches time entry into a 1 mV band, and at 1e-3 (about 0.9 mV on vo) start-up read
+  19.8 and 20.0 us at ss_cold and ff_hot, the end of the record; those two decks set reltol 1e-4
+  themselves, as the settle bench already set 1e-5. The conversion bench
   keeps a 5 ns largest step and prints the front-end rail's lowest value (fe_min), so that a jump
   like the one above would show in its log.

@@ -4,7 +4,7 @@
   `signoff sim signoff/ulutherm.toml density -j 3` on the schematic, every corner and
   temperature. tt and ss_cold met, 0.0020 to 0.0043.
 - Analysis: the state sequence of the ff_hot, 35 C run showed five wrong-sized packets, each
-  after the bs latch inside ut_sampler changed state with its gate closed (doc/design_notes.md,
+  after the bs latch inside ut_sampler changed state with its gate closed (design notes,
   "Density 0.016 high at ff_hot").
 - Tried: the same deck with one top-level instance of each kit cell used inside ut_sampler, so
   that the block's cells take signoff's extracted netlists.

@@ -6,7 +6,7 @@
   (0.0004 to 0.0077).
 - Analysis: a 12-cycle rerun at ss_cold and 70 C reproduced the event at 17.616 us. In one time
   step vdda_fe fell from 1.61 to -1.76 V and vbe1 rose to 2.69 V, with every logic node steady,
-  and the simulator went on from that state (doc/design_notes.md, "The front-end rail jumped to
+  and the simulator went on from that state (design notes, "The front-end rail jumped to
   -1.8 V"). The same 12 cycles were clean with a 2 ns maximum step, with gear integration and with
   reltol 1e-5, and not with rshunt = 1e12 or trtol = 1.
 - Tried: the density bench with a maximum time step of 2 ns instead of 5 ns (`tran 2n 140u`),
