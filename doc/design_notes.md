@@ -144,19 +144,18 @@ the fix now in the sources. Figures are from the schematic at the corner named, 
   2 ns, and with gear integration; they were not with rshunt = 1e12 or trtol = 1.
 - Fix: the density bench runs at a 2 ns largest step (`tran 2n 140u`).
 
-## The conversion run would have taken about six hours
+## The conversion run takes five to six hours
 
 - Seen: with the extracted kit cells and reltol 1e-4, 12 us of the density bench at tt and 35 C
   took 284 s of CPU (ngspice's rusage: 8218 accepted and 2586 rejected time points, 36434
-  iterations, 227 s of it loading the 453 MOSFETs' models). At that rate the 1040 us conversion
-  run needs about six hours, past its time-out.
-- Cause: reltol 1e-4 had been set for the latch flips in ut_sampler, which came from latch nodes
-  without capacitance; the kit cells' extracted netlists removed that cause, but the tighter
-  tolerance stayed.
-- Fix: the sign-off runs at ngspice's default reltol of 1e-3 (185 s of CPU for the same 12 us), and
-  the conversion bench comes first in the configuration, as the longest run. The wake and
-  start-up benches time entry into a 1 mV band, and at 1e-3 (about 0.9 mV on vo) start-up read
-  19.8 and 20.0 us at ss_cold and ff_hot, the end of the record; those two decks set reltol 1e-4
-  themselves, as the settle bench already set 1e-5. The conversion bench
-  keeps a 5 ns largest step and prints the front-end rail's lowest value (fe_min), so that a jump
-  like the one above would show in its log.
+  iterations, 227 s of it loading the models of the 453 MOSFETs). At that rate the 1040 us
+  conversion run needs five to six hours on one core, past its time-out of 300 minutes.
+- Tried: the sign-off at ngspice's default reltol of 1e-3, which took 185 s for the same 12 us.
+  The whole circuit then went wrong: density at tt read 0.159 and 0.057 at 0 and 35 C, with the
+  state up to +130 mV, and start-up read 19.8 and 20.0 us at ss_cold and ff_hot (the end of its
+  record; its 1 mV band is about what 1e-3 allows on vo). The wrong packets were not traced.
+- Kept: reltol 1e-4. The conversion bench's time-out is 600 minutes, so CI takes hours, far over
+  its aim of 30 minutes. The wake and start-up decks set reltol 1e-4 themselves, as the settle
+  bench sets 1e-5, since the band they time needs it whatever the sign-off's setting.
+- Open: the run time. Where it goes was measured only as above; the kit's res_xhigh_po, which
+  the front end and the sampler's delays use, is known to be slow in ngspice.
