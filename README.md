@@ -42,7 +42,38 @@ loads), simulated in ngspice by `signoff sim` on the bench named in the row. No 
 yet, so nothing here comes from an extracted layout, and the model is not built. A row marked
 pending stands in signoff/pending.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| wake: en to integrator within 1 mV of its self-bias point (wake) | max 2.0 us | 0.296 us | 0.305 us | 0.298 us | met on the schematic; pending until the core is drawn |
+| int_gain: DC gain over -105/+90 mV around the self-bias point (gain) | min 40 dB | 52.26 dB | 53.05 dB | 44.50 dB | met on the schematic; pending until the core is drawn |
+| int_settle: settling to 0.1 %, worst packet (settle) | max 400 ns | 105.2 ns | 344.1 ns | 67.8 ns | met on the schematic; pending until the core is drawn |
+| int_stability: phase margin in the integrating phase (stab) | min 60 deg | 87.4 deg | 86.2 deg | 87.4 deg | met on the schematic; pending until the core is drawn |
+| startup: supply ramp to within 1 mV (startup) | max 2.0 us | 0.023 us | 0.081 us | 0.0077 us | met on the schematic; pending until the core is drawn |
+| density: 128 cycles, worst of 0, 35 and 70 C (density) | max 0.012 | 0.0030 (0 C) | 0.0043 (70 C) | 0.0011 (0 C) | met |
+| residue_top, own row: highest state at a decision (density) | max 90 mV | +77.6 mV (70 C) | +75.8 mV (70 C) | +78.4 mV (70 C) | met |
+| residue_bottom, own row: lowest state at a decision (density) | min -105 mV | -61.5 mV (0 C) | -63.0 mV (0 C) | -57.9 mV (0 C) | met |
+| conversion: one 1024-cycle conversion at 27 C, read from the counter (convert) | max 0.012 | no completed run | - | - | judged only by the sign-off run in CI |
+| conv_power: converting at 1 MHz, 1.8 V, 27 C (power) | max 60 uW | 36.5 uW | - | - | met |
+| pd_current: power-down, clock running, 27 C (pdcurrent) | max 50 nA | 24.8 nA | - | - | met |
+| pd_current_fast, stretch: power-down at 70 C (pdcurrent) | max 200 nA | - | - | 113.4 nA | met |
+| temp_error, temp_error_untrimmed, model_agreement | | | | | pending: the real-number model is not built |
+| logic_bench, logic_reset, logic_route, logic_setup, logic_hold | | | | | pending: the logic bench and flow are not built |
+
+The runs, all of 2026-12-25 at reltol 1e-4 with the netlists and benches of this table:
+
+- gain, settle and stab: `signoff sim signoff/ulutherm.toml gain stab settle`.
+- wake and startup: `signoff sim signoff/ulutherm.toml wake startup`.
+- density and the residue rows at ff_hot: `signoff sim signoff/ulutherm.toml density --corner
+  ff_hot`; at tt and ss_cold, `signoff sim` of a copy of the density deck that differed only in
+  a comment (the runs of "density, attempt 2" in doc/attempts/).
+- power and pdcurrent: `signoff sim signoff/ulutherm.toml power pdcurrent`.
+- conversion: no run of this circuit has reached its end. At reltol 1e-4 the 1040 us run is
+  estimated at five to six hours of CPU, and the runs started on 2026-12-25 were stopped, one
+  when the sign-off was briefly set to reltol 1e-3 (design notes, "The conversion run takes five
+  to six hours"). The sign-off run in CI judges the row.
+
+The crossed corners (fast and hot at the low supply, passives against transistors) are in
+"Crossed corners" in doc/.
 
 ## Blocks
 
@@ -80,8 +111,9 @@ is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pend
 
 Two commands do all the set-up on a fresh machine. The first builds the logic and runs one whole
 1024-cycle conversion on transistors, logic in d_cosim, at the typical corner and the temperature
-given (27 C by default). It prints the code, mu and the time the run took, about 50 minutes on one
-core.
+given (27 C by default). It prints the code, mu and the time the run took, estimated at five to
+six hours on one core from the CPU time of 12 us of the density bench (design notes, "The
+conversion run takes five to six hours").
 
     make convert TEMP=27
 

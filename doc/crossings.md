@@ -11,13 +11,36 @@ of benches/crossings.toml, outside CI:
 
 Slow and cold at the low supply is the sign-off corner ss_cold, so it is not repeated here.
 
-## Run of 2026-12-25
+## Run of 2026-12-25, second
 
 Schematic, `signoff sim benches/crossings.toml gain stab settle startup wake` with the three
-corners above. This run was made before two later changes: the benches that run ut_sampler did
-not yet include benches/kit_cells.sp (the sampler's kit cells came from the kit's plain
-netlist), and the gain bench measured over -86/+67 mV instead of -105/+90 mV. It has not been
-repeated since.
+corners above, reltol 1e-4, with the benches as they stand: the benches that run ut_sampler
+include the kit cells' extracted netlists, and the gain bench measures over -105/+90 mV around
+the self-bias point.
+
+| Row (limit) | ff_hot_lowvdd | ss_cold_passlow | ff_hot_passhigh | Met |
+|---|---|---|---|---|
+| wake_us (max 2) | 0.299 | 0.295 | 0.297 | yes |
+| gain_db (min 40) | 44.09 | 53.05 | 44.50 | yes |
+| settle_ns (max 400) | 96.8 | 244.1 | 103.0 | yes |
+| pm_deg (min 60) | 87.1 | 85.0 | 88.0 | yes |
+| startup_us (max 2) | 0.015 | 0.047 | 0.018 | yes |
+
+The settle bench also printed, in the same order of corners: packets of +57.7/-61.6,
++46.0/-72.4 and +58.3/-62.3 mV; cclk to oe falling 65.3, 73.3 and 107.5 ns (at least 50 ns
+needed); oe falling to az rising 0.66, 0.49 and 0.45 ns.
+
+The lowest gain, 44.09 dB, is fast and hot at the low supply (self-bias point 0.803 V, against
+0.966 V at 1.98 V).
+
+Not run at the crossings: the density and convert benches, so the front end and the
+comparator's decisions have not been simulated at these corners.
+
+## Run of 2026-12-25, first
+
+The same command, before two later changes: the benches that run ut_sampler did not yet include
+the kit cells' extracted netlists, and the gain bench measured over -86/+67 mV. Its figures are
+kept for comparison.
 
 | Row (limit) | ff_hot_lowvdd | ss_cold_passlow | ff_hot_passhigh | Met |
 |---|---|---|---|---|
@@ -26,10 +49,3 @@ repeated since.
 | settle_ns (max 400) | 95.9 | 243.0 | 102.4 | yes |
 | pm_deg (min 60) | 87.1 | 85.0 | 88.0 | yes |
 | startup_us (max 2) | 0.015 | 0.047 | 0.018 | yes |
-
-The settle bench also printed, in the same order of corners: packets of +57.7/-61.6,
-+46.0/-72.4 and +58.3/-62.3 mV; cclk to oe falling 64.4, 71.8 and 106.7 ns (at least 50 ns
-needed); oe falling to az rising 0.44, 0.31 and 0.31 ns.
-
-Not run at the crossings: the density and convert benches, so the front end and the
-comparator's decisions have not been simulated at these corners.

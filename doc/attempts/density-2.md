@@ -11,8 +11,7 @@
   reltol 1e-5, and not with rshunt = 1e12 or trtol = 1.
 - Tried: the density bench with a maximum time step of 2 ns instead of 5 ns (`tran 2n 140u`),
   nothing else changed.
-- Run: `signoff sim` of that deck at every corner and at 0, 35 and 70 C, schematic, six runs at a
-  time beside the sign-off run's conversion.
+- Run: `signoff sim` of that deck at every corner and at 0, 35 and 70 C, schematic, reltol 1e-4.
 - Figure (`signoff sim` of that deck, schematic), density_err with the residue rows' highest and
   lowest state in mV:
 
@@ -20,3 +19,10 @@
   |---|---|---|---|
   | tt | 0.00299 (+56.4/-61.5) | 0.00242 (+66.7/-52.1) | 0.00200 (+77.6/-42.4) |
   | ss_cold | 0.00332 (+52.9/-63.0) | 0.00394 (+63.5/-53.3) | 0.00431 (+75.8/-41.0) |
+  | ff_hot | 0.00106 (+57.8/-57.9) | 0.00039 (+69.4/-50.6) | 0.00012 (+78.4/-41.8) |
+
+  tt and ss_cold from `signoff sim` of a copy of the density deck with only the step changed;
+  ff_hot from `signoff sim signoff/ulutherm.toml density --corner ff_hot` once the step was in the
+  density deck itself. All nine points meet density (max 0.012) and the residue rows (max 90 mV,
+  min -105 mV); the highest state, +78.4 mV at ff_hot and 70 C, replaces the +114.3 mV glitch
+  packet of the 5 ns run there.
