@@ -68,9 +68,10 @@ The runs, all of 2026-12-25 at reltol 1e-4 with the netlists and benches of this
   a comment (the runs of "density, attempt 2" in doc/attempts/).
 - power and pdcurrent: `signoff sim signoff/ulutherm.toml power pdcurrent`.
 - conversion: no run of this circuit has reached its end. At reltol 1e-4 the 1040 us run is
-  estimated at five to six hours of CPU, and the runs started on 2026-12-25 were stopped, one
-  when the sign-off was briefly set to reltol 1e-3 (design notes, "The conversion run takes five
-  to six hours"). The sign-off run in CI judges the row.
+  estimated at five to six hours of CPU, and the runs started on 2026-12-25 were stopped before
+  their end; one of them ran at reltol 1e-3, which then proved wrong for the whole circuit
+  (design notes, "The conversion run takes five to six hours"). The sign-off run in CI judges
+  the row.
 
 The crossed corners (fast and hot at the low supply, passives against transistors) are in
 "Crossed corners" in doc/.
