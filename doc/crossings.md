@@ -33,8 +33,18 @@ needed); oe falling to az rising 0.66, 0.49 and 0.45 ns.
 The lowest gain, 44.09 dB, is fast and hot at the low supply (self-bias point 0.803 V, against
 0.966 V at 1.98 V).
 
-Not run at the crossings: the density and convert benches, so the front end and the
-comparator's decisions have not been simulated at these corners.
+The density bench, whole circuit with the logic in d_cosim, ran at one temperature a corner, the
+corner's own: `signoff sim benches/crossings.toml density --corner ff_hot_lowvdd,ff_hot_passhigh
+--at temp=70` and `... --corner ss_cold_passlow --at temp=0`, reltol 1e-4, 2 ns largest step.
+
+| Row (limit) | ff_hot_lowvdd, 70 C | ss_cold_passlow, 0 C | ff_hot_passhigh, 70 C | Met |
+|---|---|---|---|---|
+| density_err (max 0.012) | 0.0013 | 0.0029 | 0.0027 | yes |
+| residue_top_mv (max 90) | +74.1 | +52.7 | +78.7 | yes |
+| residue_bottom_mv (min -105) | -42.8 | -64.1 | -40.9 | yes |
+
+Not run at the crossings: density at the other temperatures, and the convert, power and
+pdcurrent benches.
 
 ## Run of 2026-12-25, first
 
