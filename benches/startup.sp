@@ -3,8 +3,7 @@ integrator start-up from a supply ramp with pd low and rst high
 .include benches/kit_cells.sp
 vkit vkit 0 {vdd}
 xkit vkit 0 ut_kit_cells
-* reltol 1e-4: a tenth of a millivolt near vo's 0.9 V, a tenth of the 1 mV band this bench times
-.option noopiter reltol=1e-4
+.option noopiter
 
 * SUPPLY RAMP AND CONTROLS
 vdd vdd 0 pwl(0 0 10u {vdd})

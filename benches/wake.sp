@@ -3,8 +3,7 @@ wake-up from en with the logic as kit cells, sampler and integrator held in rese
 .include benches/kit_cells.sp
 vkit vkit 0 {vdd}
 xkit vkit 0 ut_kit_cells
-* reltol 1e-4: a tenth of a millivolt near vo's 0.9 V, a tenth of the 1 mV band this bench times
-.option noopiter reltol=1e-4
+.option noopiter
 .include ip/ulutherm.sp
 
 * SUPPLY AND CONTROLS

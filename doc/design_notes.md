@@ -143,6 +143,9 @@ the fix now in the sources. Figures are from the schematic at the corner named, 
 - The same 12 cycles were clean (state within +58/-26 mV) with the maximum time step cut from 5 to
   2 ns, and with gear integration; they were not with rshunt = 1e12 or trtol = 1.
 - Fix: the density bench runs at a 2 ns largest step (`tran 2n 140u`).
+- Not fixed in the conversion bench, which keeps 5 ns: at 2 ns its run, already five to six hours,
+  would pass its time-out. It prints the front-end rail's lowest value while converting (fe_min),
+  so such a jump would show in its log, but no row judges that figure.
 
 ## The conversion run takes five to six hours
 
@@ -154,8 +157,8 @@ the fix now in the sources. Figures are from the schematic at the corner named, 
   The whole circuit then went wrong: density at tt read 0.159 and 0.057 at 0 and 35 C, with the
   state up to +130 mV, and start-up read 19.8 and 20.0 us at ss_cold and ff_hot (the end of its
   record; its 1 mV band is about what 1e-3 allows on vo). The wrong packets were not traced.
-- Kept: reltol 1e-4. The conversion bench's time-out is 600 minutes, so CI takes hours, far over
-  its aim of 30 minutes. The wake and start-up decks set reltol 1e-4 themselves, as the settle
-  bench sets 1e-5, since the band they time needs it whatever the sign-off's setting.
+- Kept: reltol 1e-4 for the whole sign-off, which the wake and start-up benches' 1 mV band needs
+  as well. The conversion bench's time-out is 600 minutes, so CI takes hours, far over its aim of
+  30 minutes.
 - Open: the run time. Where it goes was measured only as above; the kit's res_xhigh_po, which
   the front end and the sampler's delays use, is known to be slow in ngspice.
