@@ -4,6 +4,8 @@ ones-density over 128 cycles, whole circuit with the logic in d_cosim
 vkit vkit 0 {vdd}
 xkit vkit 0 ut_kit_cells
 .option noopiter
+* KLU gives the same waveforms as Sparse here, about 15% sooner
+.option klu
 .include ip/ulutherm_afe.sp
 .include benches/ut_ctrl_cosim.sp
 

@@ -26,9 +26,9 @@ xdut vdd 0 clk rstn en 0 0 0 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 f0 f1 valid busy ulut
 .save v(vdd) vdd#branch
 
 .control
-tran 5n 42.5u
-meas tran idd avg i(vdd) from=10.5u to=42.5u
-meas tran vsup avg v(vdd) from=10.5u to=42.5u
+tran 5n 26.5u
+meas tran idd avg i(vdd) from=10.5u to=26.5u
+meas tran vsup avg v(vdd) from=10.5u to=26.5u
 let conv_power_uw = -idd * vsup * 1e6
 echo "conv_power_uw = $&conv_power_uw"
 .endc

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design by reviewers who had no part in it. They worked concrete cases
 through the plan and its budgets by hand, and no circuit was simulated for the review. A second
-reading of the plan later added cases 9 to 12. Each row below gives the failing case, its severity,
-the fix or the reason for none, and the test or run that covers it now.
+reading of the plan later added cases 9 to 12. Case 13 came later from the measured run times of
+the benches. Each row below gives the failing case, its severity, the fix or the reason for none,
+and the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +103,12 @@ the fix or the reason for none, and the test or run that covers it now.
      - The wake bench holds the sampler and integrator in reset from a source for the whole record,
        with pd still from ut_ctrl, and times the last exit from the 1 mV band.
      - wake bench and tools/measure_wake.py with its tests.
+   * - 13
+     - The longest run. One conversion of 1024 cycles on transistors, at about 720 time points a
+       cycle over 369 MOSFETs with reltol 1e-4 and the trtol of 1 that d_cosim brings, takes hours
+       on one core, while CI has two hours for every bench.
+     - serious
+     - None within CI. KLU and reading the logic's idle outputs at the bridge shortened every
+       whole-circuit run with the same waveforms. The conversion row stands in signoff/pending,
+       CI stops its bench at a 40-minute time-out, and `make convert` runs it whole.
+     - convert bench in CI (stopped at its time-out) and `make convert` outside CI.

@@ -52,8 +52,8 @@ pending stands in signoff/pending.
 | density: 128 cycles, worst of 0, 35 and 70 C (density) | max 0.012 | 0.0030 (0 C) | 0.0043 (70 C) | 0.0011 (0 C) | met |
 | residue_top, own row: highest state at a decision (density) | max 90 mV | +77.6 mV (70 C) | +75.8 mV (70 C) | +78.4 mV (70 C) | met |
 | residue_bottom, own row: lowest state at a decision (density) | min -105 mV | -61.5 mV (0 C) | -63.0 mV (0 C) | -57.9 mV (0 C) | met |
-| conversion: one 1024-cycle conversion at 27 C, read from the counter (convert) | max 0.012 | no completed run | - | - | judged only by the sign-off run in CI |
-| conv_power: converting at 1 MHz, 1.8 V, 27 C (power) | max 60 uW | 36.5 uW | - | - | met |
+| conversion: one 1024-cycle conversion at 27 C, read from the counter (convert) | max 0.012 | no completed run | - | - | pending: CI stops the run at its 40-minute time-out |
+| conv_power: converting at 1 MHz, 1.8 V, 27 C (power) | max 60 uW | 36.48 uW | - | - | met |
 | pd_current: power-down, clock running, 27 C (pdcurrent) | max 50 nA | 24.8 nA | - | - | met |
 | pd_current_fast, stretch: power-down at 70 C (pdcurrent) | max 200 nA | - | - | 113.4 nA | met |
 | temp_error, temp_error_untrimmed, model_agreement | | | | | pending: the real-number model is not built |
@@ -65,13 +65,16 @@ The runs, all of 2026-12-25 at reltol 1e-4 with the netlists and benches of this
 - wake and startup: `signoff sim signoff/ulutherm.toml wake startup`.
 - density and the residue rows at ff_hot: `signoff sim signoff/ulutherm.toml density --corner
   ff_hot`; at tt and ss_cold, `signoff sim` of a copy of the density deck that differed only in
-  a comment (the runs of "density, attempt 2" in doc/attempts/).
-- power and pdcurrent: `signoff sim signoff/ulutherm.toml power pdcurrent`.
-- conversion: no run of this circuit has reached its end. At reltol 1e-4 the 1040 us run is
-  estimated at five to six hours of CPU, and the runs started on 2026-12-25 were stopped before
-  their end; one of them ran at reltol 1e-3, which then proved wrong for the whole circuit
-  (design notes, "The conversion run takes five to six hours"). The sign-off run in CI judges
-  the row.
+  a comment (the runs of "density, attempt 2" in doc/attempts/). These runs had kit buffers on
+  every output of the co-simulated logic and the Sparse solver. The deck as it stands (buffers on
+  pd and rst only, KLU) gave the same figures at ss_cold and 70 C: 0.00431, +75.8 and -41.0 mV
+  (`signoff sim signoff/ulutherm.toml density --corner ss_cold --at temp=70`).
+- power: `signoff sim signoff/ulutherm.toml power --corner tt`, 16 cycles averaged (36.54 uW
+  over the 32 cycles of the earlier, longer deck).
+- pdcurrent: the earlier run `signoff sim signoff/ulutherm.toml power pdcurrent`.
+- conversion: no run of this circuit has reached its end. A whole conversion takes hours on one
+  core, so CI stops it at its time-out (design notes, "The conversion run does not fit in
+  CI").
 
 The crossed corners (fast and hot at the low supply, passives against transistors) are in
 "Crossed corners" in doc/.
@@ -112,9 +115,8 @@ is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pend
 
 Two commands do all the set-up on a fresh machine. The first builds the logic and runs one whole
 1024-cycle conversion on transistors, logic in d_cosim, at the typical corner and the temperature
-given (27 C by default). It prints the code, mu and the time the run took, estimated at five to
-six hours on one core from the CPU time of 12 us of the density bench (design notes, "The
-conversion run takes five to six hours").
+given (27 C by default). It prints the code, mu and the time the run took, which is hours on
+one core (design notes, "The conversion run does not fit in CI").
 
     make convert TEMP=27
 
@@ -124,7 +126,9 @@ scripts' pytest cases and the logic testbench on the RTL and on the synthesised 
     make test
 
 `bash .ci/run` is what CI runs: it builds everything from source, runs `make test`, then
-`signoff run` on each configuration in signoff/, and prints signoff/pending. `make crossings`
+`signoff run` on each configuration in signoff/, and prints signoff/pending. It takes more than an
+hour on eight cores, far over its aim of 30 minutes, because the whole-circuit benches with the
+logic as kit cells or in d_cosim take 15 to 35 minutes each. `make crossings`
 runs the shortest benches at crossed corners outside CI; its results are in "Crossed corners" in doc/.
 
 ## Documents

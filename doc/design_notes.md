@@ -143,22 +143,51 @@ the fix now in the sources. Figures are from the schematic at the corner named, 
 - The same 12 cycles were clean (state within +58/-26 mV) with the maximum time step cut from 5 to
   2 ns, and with gear integration; they were not with rshunt = 1e12 or trtol = 1.
 - Fix: the density bench runs at a 2 ns largest step (`tran 2n 140u`).
-- Not fixed in the conversion bench, which keeps 5 ns: at 2 ns its run, already five to six hours,
-  would pass its time-out. It prints the front-end rail's lowest value while converting (fe_min),
-  so such a jump would show in its log, but no row judges that figure.
+- The conversion bench takes the same 2 ns step. It also prints the front-end rail's lowest value
+  while converting (fe_min), so such a jump would show in its log, but no row judges that figure.
 
-## The conversion run takes five to six hours
+## The conversion run does not fit in CI
 
-- Seen: with the extracted kit cells and reltol 1e-4, 12 us of the density bench at tt and 35 C
-  took 284 s of CPU (ngspice's rusage: 8218 accepted and 2586 rejected time points, 36434
-  iterations, 227 s of it loading the models of the 453 MOSFETs). At that rate the 1040 us
-  conversion run needs five to six hours on one core, past its time-out of 300 minutes.
-- Tried: the sign-off at ngspice's default reltol of 1e-3, which took 185 s for the same 12 us.
-  The whole circuit then went wrong: density at tt read 0.159 and 0.057 at 0 and 35 C, with the
-  state up to +130 mV, and start-up read 19.8 and 20.0 us at ss_cold and ff_hot (the end of its
-  record; its 1 mV band is about what 1e-3 allows on vo). The wrong packets were not traced.
-- Kept: reltol 1e-4 for the whole sign-off, which the wake and start-up benches' 1 mV band needs
-  as well. The conversion bench's time-out is 600 minutes, so CI takes hours, far over its aim of
-  30 minutes.
-- Open: the run time. Where it goes was measured only as above; the kit's res_xhigh_po, which
-  the front end and the sampler's delays use, is known to be slow in ngspice.
+- Seen: a 1024-cycle conversion on transistors costs hours of CPU, and CI has two hours for
+  everything. With the extracted kit cells and reltol 1e-4, 12 us of the density bench at tt and
+  35 C took 284 s of CPU (8218 accepted and 2586 rejected time points, 227 s of it loading the
+  models of the 453 MOSFETs). At ngspice's default reltol of 1e-3 the whole circuit went wrong:
+  density at tt read 0.159 and 0.057 at 0 and 35 C, and start-up ran to the end of its record
+  at ss_cold and ff_hot. Those wrong packets were not traced.
+- Cause of the time: the edges. Each clock cycle takes about 720 accepted time points at tt. In
+  a run at trtol 7 with a 100 ns largest step, 300 of its 330 points a cycle fell in three 25 ns
+  windows (the two clk edges and the end of the comparator window), where the kit cells of
+  ut_sampler switch. The co-simulated logic makes
+  ngspice lower trtol from 7 to 1 for the whole circuit.
+- Tried, on 16 us of the density deck at tt and 35 C, with the integrator state read at each
+  decision. Deck A is the density deck as it was (453 MOSFETs, Sparse), B is A without the 14 idle
+  output buffers of the co-simulated logic and without the kit-cell instances (283 MOSFETs), and
+  C is A without the buffers and with KLU (369 MOSFETs). Times are ngspice's rusage and compare
+  only within one deck's batch, because each batch shared the machine with a different load.
+
+  | Deck | Change | Accepted points | Time | State step per packet |
+  |---|---|---|---|---|
+  | A | none (5 ns largest step, trtol 1) | 11564 | 180 s | +52.29 and -67.61 mV, each within 0.03 mV |
+  | A | 2 ns largest step | 16177 | 208 s | the same |
+  | A | trtol 7 (`set xtrtol=7`) | 7089 | 123 s | +97 to +129 and -106 to -67 mV: wrong |
+  | B | none | 11555 | 109 s | the same |
+  | B | KLU | 11553 | 92 s | the same |
+  | B | device bypass | 11546 | 98 s | within 0.1 mV |
+  | B | 20 ns largest step | 9411 | 99 s | the same |
+  | C | none | 11553 | 135 s | the same (A took 177 s in this batch) |
+  | C | trtol 2 | 9672 | 127 s | double packets of +119.7 mV: wrong |
+  | C | trtol 3 | 8816 | 114 s | double packets: wrong |
+  | C | gear integration | 15057 | 187 s | the same |
+  | C | 2 ns largest step | 16143 | 174 s | the same |
+
+  At trtol 7 and a 100 ns largest step the node between the two series NMOS of the bs latch
+  (dlxbp_1, a_465_47) reached 20.6 V, so bs latched what the solver made up. The kit-cell
+  instances of benches/kit_cells.sp must stay, because signoff extracts only the kit cells that a
+  deck instantiates (pending row kit-cells-in-blocks).
+- Kept: KLU in the density and conversion decks, and code, frac, valid and busy read at the
+  bridge without kit buffers, both with the same waveforms as before. trtol stays at ngspice's 1,
+  and the conversion bench takes the density bench's 2 ns step.
+- Open: the conversion still takes hours on one core. CI stops the convert bench at a 40-minute
+  time-out, the row fails there and stands in signoff/pending, and `make convert` runs it whole.
+  The power, pdcurrent, settle, start-up and gain benches have no co-simulated logic and run at
+  trtol 7.
