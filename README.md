@@ -59,22 +59,14 @@ pending stands in signoff/pending.
 | temp_error, temp_error_untrimmed, model_agreement | | | | | pending: the real-number model is not built |
 | logic_bench, logic_reset, logic_route, logic_setup, logic_hold | | | | | pending: the logic bench and flow are not built |
 
-The runs, all of 2026-12-25 at reltol 1e-4 with the netlists and benches of this table:
+Every figure of the table is from the sign-off run of `bash .ci/run` on a clean clone of commit
+47d88d2 with an empty HOME (2026-12-25, 79 minutes on eight cores, reltol 1e-4). Earlier
+`signoff sim` runs of each bench gave the same figures, among them the density runs of "density,
+attempt 2" in doc/attempts/, whose deck still had kit buffers on every output of the co-simulated
+logic and the Sparse solver, and a power run over 32 cycles instead of 16 (36.54 uW).
 
-- gain, settle and stab: `signoff sim signoff/ulutherm.toml gain stab settle`.
-- wake and startup: `signoff sim signoff/ulutherm.toml wake startup`.
-- density and the residue rows at ff_hot: `signoff sim signoff/ulutherm.toml density --corner
-  ff_hot`; at tt and ss_cold, `signoff sim` of a copy of the density deck that differed only in
-  a comment (the runs of "density, attempt 2" in doc/attempts/). These runs had kit buffers on
-  every output of the co-simulated logic and the Sparse solver. The deck as it stands (buffers on
-  pd and rst only, KLU) gave the same figures at ss_cold and 70 C: 0.00431, +75.8 and -41.0 mV
-  (`signoff sim signoff/ulutherm.toml density --corner ss_cold --at temp=70`).
-- power: `signoff sim signoff/ulutherm.toml power --corner tt`, 16 cycles averaged (36.54 uW
-  over the 32 cycles of the earlier, longer deck).
-- pdcurrent: the earlier run `signoff sim signoff/ulutherm.toml power pdcurrent`.
-- conversion: no run of this circuit has reached its end. A whole conversion takes hours on one
-  core, so CI stops it at its time-out (design notes, "The conversion run does not fit in
-  CI").
+No conversion run of this circuit has reached its end. A whole conversion takes hours on one
+core, so CI stops it at its time-out (design notes, "The conversion run does not fit in CI").
 
 The crossed corners (fast and hot at the low supply, passives against transistors) are in
 "Crossed corners" in doc/.
@@ -126,10 +118,11 @@ scripts' pytest cases and the logic testbench on the RTL and on the synthesised 
     make test
 
 `bash .ci/run` is what CI runs: it builds everything from source, runs `make test`, then
-`signoff run` on each configuration in signoff/, and prints signoff/pending. It takes more than an
-hour on eight cores, far over its aim of 30 minutes, because the whole-circuit benches with the
-logic as kit cells or in d_cosim take 15 to 35 minutes each. `make crossings`
-runs the shortest benches at crossed corners outside CI; its results are in "Crossed corners" in doc/.
+`signoff run` on each configuration in signoff/, and prints signoff/pending. It took 79 minutes on
+eight cores on 2026-12-25, far over its aim of 30 minutes: the wake, density and power benches run
+the whole circuit for 27 to 34 minutes each there, and the convert bench is stopped at its
+40-minute time-out. `make crossings` runs the shortest benches at crossed corners outside CI; its
+results are in "Crossed corners" in doc/.
 
 ## Documents
 
