@@ -43,6 +43,10 @@ corner's own: `signoff sim benches/crossings.toml density --corner ff_hot_lowvdd
 | residue_top_mv (max 90) | +74.1 | +52.7 | +78.7 | yes |
 | residue_bottom_mv (min -105) | -42.8 | -64.1 | -40.9 | yes |
 
+These density runs used the deck from before the kit buffers on the logic's idle outputs were
+removed and KLU was taken. Those two changes left the integrator's steps at tt and 35 C and the
+figures at ss_cold and 70 C unchanged (design notes, "The conversion run does not fit in CI").
+
 Not run at the crossings: density at the other temperatures, and the convert, power and
 pdcurrent benches.
 
