@@ -52,7 +52,7 @@ pending stands in signoff/pending.
 | density: 128 cycles, worst of 0, 35 and 70 C (density) | max 0.012 | 0.0030 (0 C) | 0.0043 (70 C) | 0.0011 (0 C) | met |
 | residue_top, own row: highest state at a decision (density) | max 90 mV | +77.6 mV (70 C) | +75.8 mV (70 C) | +78.4 mV (70 C) | met |
 | residue_bottom, own row: lowest state at a decision (density) | min -105 mV | -61.5 mV (0 C) | -63.0 mV (0 C) | -57.9 mV (0 C) | met |
-| conversion: one 1024-cycle conversion at 27 C, read from the counter (convert) | max 0.012 | 0.00056 (code 435), outside CI at a 5 ns step | - | - | pending: met outside CI; CI stops the run at its 40-minute time-out |
+| conversion: one 1024-cycle conversion at 27 C, read from the counter (convert) | max 0.012 | 0.00056 (code 435), `make convert` outside CI | - | - | pending: met outside CI; CI stops the run at its 40-minute time-out |
 | conv_power: converting at 1 MHz, 1.8 V, 27 C (power) | max 60 uW | 36.48 uW | - | - | met |
 | pd_current: power-down, clock running, 27 C (pdcurrent) | max 50 nA | 24.8 nA | - | - | met |
 | pd_current_fast, stretch: power-down at 70 C (pdcurrent) | max 200 nA | - | - | 113.4 nA | met |
@@ -66,11 +66,11 @@ attempt 2" in doc/attempts/, whose deck still had kit buffers on every output of
 logic and the Sparse solver, and a power run over 32 cycles instead of 16 (36.54 uW).
 
 A whole conversion takes hours on one core, so CI stops it at its time-out (design notes, "The
-conversion run does not fit in CI"). One conversion has reached its end, outside CI: ngspice on a
-copy of the deck that `make convert` wrote at tt and 27 C, with the largest step at 5 ns instead
-of the bench's 2 ns (2026-12-25, 8226 s on one core, schematic). It read code 435 against mu of
-0.42425 (VBE 0.76187 V, dVBE 56.14 mV), a density_err of 0.00056, with valid at 1031.5 us and the
-front-end rail no lower than 1.790 V while converting.
+conversion run does not fit in CI"). Outside CI, `make convert TEMP=27` ran it whole at tt on the
+schematic (2026-12-25, 9433 s on one core): code 435 against mu of 0.42425 (VBE 0.76187 V, dVBE
+56.14 mV), a density_err of 0.00056, with valid at 1031.5 us and the front-end rail no lower than
+1.790 V while converting. A copy of the same deck at a 5 ns largest step gave the same code in
+8226 s.
 
 The crossed corners (fast and hot at the low supply, passives against transistors) are in
 "Crossed corners" in doc/.

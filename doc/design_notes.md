@@ -189,7 +189,8 @@ the fix now in the sources. Figures are from the schematic at the corner named, 
   and the conversion bench takes the density bench's 2 ns step.
 - Open: the conversion still takes hours on one core. CI stops the convert bench at a 40-minute
   time-out, the row fails there and stands in signoff/pending, and `make convert` runs it whole.
-  A copy of its deck at a 5 ns step took 8226 s and read density_err 0.00056 (code 435).
+  Its run took 9433 s and read density_err 0.00056 (code 435); a copy at a 5 ns step took 8226 s
+  for the same code.
   The power, pdcurrent, settle, start-up and gain benches have no co-simulated logic and run at
   trtol 7. A copy of the power deck at trtol 1 read 36.41 uW against the bench's 36.48 uW; the
   others were not rerun at trtol 1.

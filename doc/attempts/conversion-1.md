@@ -18,7 +18,7 @@
   177 to 135 s in one batch of runs at a 5 ns step; at the 2 ns step that the conversion bench
   now takes, the 16 us took 174 s, about three hours for the 1040 us. So CI stops the convert
   bench at a 40-minute time-out, and the row stands in signoff/pending.
-- Outside CI: ngspice on a copy of the deck that `make convert` wrote at tt and 27 C, with a 5 ns
-  largest step instead of 2 ns, reached its end after 8226 s on one core: code 435, mu 0.42425,
-  density_err 0.00056 (max 0.012), fe_min 1.790 V. The row is met there, on the schematic, and
-  stays pending because CI cannot run it whole.
+- Outside CI: `make convert TEMP=27` reached its end after 9433 s on one core: code 435, mu
+  0.42425, density_err 0.00056 (max 0.012), fe_min 1.790 V. A copy of its deck at a 5 ns largest
+  step gave the same code in 8226 s. The row is met there, on the schematic, and stays pending
+  because CI cannot run it whole.
