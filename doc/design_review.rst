@@ -108,7 +108,7 @@ and the test or run that covers it now.
        cycle over 369 MOSFETs with reltol 1e-4 and the trtol of 1 that d_cosim brings, takes hours
        on one core, while CI has two hours for every bench.
      - serious
-     - None within CI. KLU and reading the logic's idle outputs at the bridge shortened every
-       whole-circuit run with the same waveforms. The conversion row stands in signoff/pending,
+     - None within CI. KLU and reading the logic's idle outputs at the bridge shortened the
+       density and conversion runs with the same waveforms. The conversion row stands in signoff/pending,
        CI stops its bench at a 40-minute time-out, and `make convert` runs it whole.
      - convert bench in CI (stopped at its time-out) and `make convert` outside CI.

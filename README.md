@@ -59,8 +59,9 @@ pending stands in signoff/pending.
 | temp_error, temp_error_untrimmed, model_agreement | | | | | pending: the real-number model is not built |
 | logic_bench, logic_reset, logic_route, logic_setup, logic_hold | | | | | pending: the logic bench and flow are not built |
 
-Every figure of the table is from the sign-off run of `bash .ci/run` on a clean clone of commit
-47d88d2 with an empty HOME (2026-12-25, 79 minutes on eight cores, reltol 1e-4). Earlier
+Every figure of the table but the conversion's is from the sign-off run of `bash .ci/run` on a
+clean clone of commit 47d88d2 with an empty HOME (2026-12-25, 79 minutes on eight cores, reltol
+1e-4). Earlier
 `signoff sim` runs of each bench gave the same figures, among them the density runs of "density,
 attempt 2" in doc/attempts/, whose deck still had kit buffers on every output of the co-simulated
 logic and the Sparse solver, and a power run over 32 cycles instead of 16 (36.54 uW).
