@@ -61,10 +61,10 @@ pending stands in signoff/pending.
 
 Every figure of the table but the conversion's is from the sign-off run of `bash .ci/run` on a
 clean clone of commit 47d88d2 with an empty HOME (2026-12-25, 79 minutes on eight cores, reltol
-1e-4). Earlier
-`signoff sim` runs of each bench gave the same figures, among them the density runs of "density,
-attempt 2" in doc/attempts/, whose deck still had kit buffers on every output of the co-simulated
-logic and the Sparse solver, and a power run over 32 cycles instead of 16 (36.54 uW).
+1e-4). Earlier `signoff sim` runs of each bench gave the same figures, among them the density
+runs of "density, attempt 2" in doc/attempts/, whose deck still had kit buffers on every output of
+the co-simulated logic and the Sparse solver, and a power run over 32 cycles instead of 16
+(36.54 uW).
 
 A whole conversion takes hours on one core, so CI stops it at its time-out (design notes, "The
 conversion run does not fit in CI"). Outside CI, `make convert TEMP=27` ran it whole at tt on the
