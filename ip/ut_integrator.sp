@@ -57,13 +57,14 @@ xcint10 vg vint sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcint11 vg vint sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * SWITCHES
-* Minimum-size transmission gates in LVT. Standard-threshold gates leave a dead zone around
+* LVT transmission gates at L = 0.35 um. Standard-threshold gates leave a dead zone around
 * mid-supply at ss_cold, and the resulting S_o resistance made the step ring for 270 ns.
-* PMOS wells sit on the always-on vdd.
-xsazn vg az vo vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsazp vg azb vo vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xson vint oe vo vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsop vint oeb vo vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The PMOS is twice as wide because near the self-bias point, with its well on vdd, its overdrive
+* is about half the NMOS one, so the two channel charges roughly cancel when a switch opens.
+xsazn vg az vo vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsazp vg azb vo vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xson vint oe vo vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsop vint oeb vo vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * REPLICA DECOUPLING
 * Six units on vm match the roughly 330 fF that vo sees in phi2, so the comparator's kickback moves
