@@ -65,10 +65,10 @@ clean-logic:
 
 # MAIN JOB
 # One 1024-cycle conversion of the whole circuit on transistors, logic in d_cosim. signoff prints
-# the bench's code, mu and density_err. benches/convert.toml lifts CI's time-out.
+# the bench's code, mu and density_err.
 convert: cosim
 	@start=$$(date +%s); \
-	signoff sim benches/convert.toml convert --corner $(CORNER) --at temp=$(TEMP) -j 1 \
+	signoff sim signoff/ulutherm.toml convert --corner $(CORNER) --at temp=$(TEMP) -j 1 \
 	    --out build/convert/$(CORNER)_$(TEMP) || exit 1; \
 	echo "conversion at $(CORNER) and $(TEMP) C took $$(( $$(date +%s) - start )) s"
 

@@ -1,8 +1,4 @@
 conversion power at 1 MHz with the logic as kit cells
-* Extracted netlists for the kit cells inside ut_sampler; see benches/kit_cells.sp
-.include benches/kit_cells.sp
-vkit vkit 0 {vdd}
-xkit vkit 0 ut_kit_cells
 .option noopiter
 .include ip/ulutherm.sp
 

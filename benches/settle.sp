@@ -1,8 +1,4 @@
 integrator settling, both packets, bs from a source
-* Extracted netlists for the kit cells inside ut_sampler; see benches/kit_cells.sp
-.include benches/kit_cells.sp
-vkit vkit 0 {vdd}
-xkit vkit 0 ut_kit_cells
 .option reltol=1e-5 vntol=1e-7 noopiter
 
 * SUPPLY AND CONTROLS

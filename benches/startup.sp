@@ -1,8 +1,4 @@
 integrator start-up from a supply ramp with pd low and rst high
-* Extracted netlists for the kit cells inside ut_sampler; see benches/kit_cells.sp
-.include benches/kit_cells.sp
-vkit vkit 0 {vdd}
-xkit vkit 0 ut_kit_cells
 .option noopiter
 
 * SUPPLY RAMP AND CONTROLS

@@ -1,89 +1,196 @@
-* ut_sampler: ordered switch phases, bs and reset latches, bottom-plate switches and sampling capacitors
+* ut_sampler: switch phases, bs and reset latches, bottom-plate switches and sampling capacitors
 
 .subckt ut_sampler vdd vss clk pd rst bs bsb vbe1 vbe8 vg az azb oe oeb cclk
 
+* Gates are drawn at the smallest size that drives their load (n 0.42/0.15, p 0.84/0.15), so each
+* edge moves only a few femtofarads. Diffusions are 0.29 um long.
+
 * CLOCK GATE
-* clk is stopped by pd at the first gate, so in sleep only clkb toggles
-xclkinv clk vss vss vdd vdd clkb sky130_fd_sc_hd__inv_1
-xgate clkb pd vss vss vdd vdd cg sky130_fd_sc_hd__nor2_1
-xcgbuf cg vss vss vdd vdd cgd sky130_fd_sc_hd__buf_2
-xcgn cg vss vss vdd vdd cgn sky130_fd_sc_hd__inv_1
+* pd stops the clock at the first gate. In sleep clk only toggles the gates of this NAND, and
+* that charge is drawn from the clock's driver.
+xpdbp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpdbn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcgbp1 clkgb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcgbp2 clkgb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcgbn1 clkgb clk cgbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcgbn2 cgbn pdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcgp clkg clkgb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcgn clkg clkgb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* COMPARATOR WINDOW DELAY
-* S_o must stay closed at least 50 ns after cclk so the amplifier absorbs the comparator's kickback.
-* 700 kohm of res_xhigh_po into four unit caps, about 90 ns at tt and 70 ns at the fast corner.
-xrd1 cgd rd1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=55
-xrd2 rd1 rd2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=55
-xrd3 rd2 rd3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=55
-xrd4 rd3 ramp vss sky130_fd_pr__res_xhigh_po w=0.69 l=55
-xcd1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcd2 ramp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcd3 ramp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcd4 ramp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* ramp is cleared at once when clk falls, so the next window starts from zero
-xmclr ramp cgn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* long-channel detector limits crowbar current on the slow ramp to about 1 uA
-xmpdet rampb ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmndet rampb ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xwin rampb cgn vss vss vdd vdd win sky130_fd_sc_hd__nor2_1
-xwinb win vss vss vdd vdd winb sky130_fd_sc_hd__inv_1
-
-* COMPARATOR CLOCK
-* cclk rises with clk while S_o is closed and falls once S_az has closed. The comparator's reset
-* kick then lands in phi1, where the amplifier absorbs it long before S_az opens again.
-xcclkn cgn azd vss vss vdd vdd cclkp sky130_fd_sc_hd__nor2_1
-xcclk cclkp vss vss vdd vdd cclk sky130_fd_sc_hd__buf_2
+* COMPARATOR WINDOW
+* After clk rises a 0.42/8 um NMOS discharges seven MIM units, so late rises about 50 ns (ff_hot)
+* to 110 ns (ss_cold) after clk. S_o stays closed that long, so the amplifier absorbs the
+* comparator's kickback. The delay tracks the amplifier's own speed, since both are set by the
+* same overdrive. The ramp is recharged within a few ns when clk falls. At L = 20 um the kit's
+* model stalled the solver at ss_cold (design notes).
+xrampp ramp clkg vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrampn ramp clkg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcramp1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcramp2 ramp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcramp3 ramp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcramp4 ramp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcramp5 ramp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcramp6 ramp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcramp7 ramp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* 1 um detector keeps the crowbar current on the slow ramp near 10 uA
+xdetp det ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xdetn det ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* late = clkg and det: it falls with clk itself, while the ramp recharges
+xlatebp1 lateb clkg vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xlatebp2 lateb det vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xlatebn1 lateb clkg latebn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlatebn2 latebn det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlatep late lateb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xlaten late lateb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * NON-OVERLAPPING PHASES
-* oe falls before az rises and az falls before oe rises; feedback is taken after the drivers
-xoec win azd vss vss vdd vdd oec sky130_fd_sc_hd__nor2_1
-xazc winb oed vss vss vdd vdd azc sky130_fd_sc_hd__nor2_1
-xoed oec vss vss vdd vdd oed sky130_fd_sc_hd__dlygate4sd3_1
-xazd azc vss vss vdd vdd azd sky130_fd_sc_hd__dlygate4sd3_1
-xazdb azd vss vss vdd vdd azdb sky130_fd_sc_hd__inv_1
-xoedb oed vss vss vdd vdd oedb sky130_fd_sc_hd__inv_1
+* One ring of four phases. When late falls: ph1c off, then azc off, then oec on, then ph2c on.
+* When late rises the order is reversed. The plates leave phi1 while S_az still holds vg, so
+* their switches' channel charge never reaches Cint. S_o and S_az wait for each other through two
+* inverters, the depth of their drivers. The ring runs in reset too, so the reset latch below
+* still opens.
+* oec = not late and not azc
+xoecp1 oec1 azcd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xoecp2 oec late oec1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xoecn1 oec azcd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoecn2 oec late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoecbp oecb oec vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xoecbn oecb oec vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoecdp oecd oecb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xoecdn oecd oecb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ph2c = oec and not azc, once the phi1 plate switch is off
+xph2cp1 ph2c1 oecb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xph2cp2 ph2c2 azc ph2c1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xph2cp3 ph2c ph1 ph2c2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xph2cn1 ph2c oecb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xph2cn2 ph2c azc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xph2cn3 ph2c ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xph2cbp ph2cb ph2c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xph2cbn ph2cb ph2c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* azc = not oec and not ph2c and (late or ph1c)
+xheldp1 held1 late vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xheldp2 held ph1c held1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xheldn1 held late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xheldn2 held ph1c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xazcp1 azc1 oecd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xazcp2 azc2 held azc1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xazcp3 azc ph2c azc2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xazcn1 azc oecd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xazcn2 azc held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xazcn3 azc ph2c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xazcbp azcb azc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xazcbn azcb azc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xazcdp azcd azcb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xazcdn azcd azcb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ph1c = late and azc, once both phi2 plate switches are off
+xph1cp1 ph1c1 lateb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xph1cp2 ph1c2 azcb ph1c1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xph1cp3 ph1c plates ph1c2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xph1cn1 ph1c lateb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xph1cn2 ph1c azcb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xph1cn3 ph1c plates vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xph1cbp ph1cb ph1c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xph1cbn ph1cb ph1c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* plates return only after S_az has closed, and move to the packet only after S_o has closed
-xph1c azdb ph2d vss vss vdd vdd ph1c sky130_fd_sc_hd__nor2_1
-xph2c oedb ph1d vss vss vdd vdd ph2c sky130_fd_sc_hd__nor2_1
-xph1d ph1c vss vss vdd vdd ph1d sky130_fd_sc_hd__dlygate4sd3_1
-xph2d ph2c vss vss vdd vdd ph2d sky130_fd_sc_hd__dlygate4sd3_1
+* COMPARATOR CLOCK
+* cclk rises with clk, while S_o is closed, and falls once S_az has closed, so the comparator's
+* reset kick lands in phi1 where the amplifier absorbs it.
+xcclkp1 cclk1 clkgb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xcclkp2 cclk azc cclk1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xcclkn1 cclk clkgb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcclkn2 cclk azc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* BS AND RESET LATCHES
-* Both are open only while the plates sit in their phi1 position. A new decision at cclk can then
-* never move a packet already under way, and reset starts or ends only in phi1.
-xbslat bs ph1d vss vss vdd vdd bsl bslb sky130_fd_sc_hd__dlxbp_1
-xbsbload bsb vss vss vdd vdd bsbdummy sky130_fd_sc_hd__inv_1
-xrstinv rst vss vss vdd vdd rstb sky130_fd_sc_hd__inv_1
-xpdinv pd vss vss vdd vdd pdb sky130_fd_sc_hd__inv_1
-* sleep forces the reset state without a clock
-xrstlat rstb ph1d pdb vss vss vdd vdd rstlb sky130_fd_sc_hd__dlrtp_1
-xrstl rstlb vss vss vdd vdd rstl sky130_fd_sc_hd__inv_1
+* RESET LATCH
+* Open only in ph1c, where reset forces nothing the chain does not already hold (S_az closed,
+* S_o open, plates in phi1), so reset starts and ends without a glitch. pd sets it without a
+* clock. Static in both states: the hold gate closes the loop through rstl.
+xrsttn rst ph1c rstin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrsttp rst ph1cb rstin vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrsthn rstl ph1cb rstin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrsthp rstl ph1c rstin vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrstbp1 rstb1 rstin vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrstbp2 rstlb pd rstb1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrstbn1 rstlb rstin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrstbn2 rstlb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrstlp rstl rstlb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrstln rstl rstlb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* BS LATCH
+* Open only in ph1c, after the decision has settled and while the plates sit in phi1. Through
+* phi2 and the next comparator window the plates are selected by bsl, which is driven by an
+* inverter through the hold gate, never left floating.
+xbsttn bs ph1c bsin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbsttp bs ph1cb bsin vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbsthn bsl ph1cb bsin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbsthp bsl ph1c bsin vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbslbp bslb bsin vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xbslbn bslb bsin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbslp bsl bslb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xbsln bsl bslb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* bsb gets the same gate load as bs, so the comparator's latch sees equal loads
+xbsbp bsbload bsb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbsbn bsbload bsb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * SWITCH DRIVERS
-* reset closes S_az and S_o together and holds the plates in phi1
-xazo azd rstl vss vss vdd vdd azp sky130_fd_sc_hd__or2_1
-xoeo oed rstl vss vss vdd vdd oep sky130_fd_sc_hd__or2_1
-xazbuf azp vss vss vdd vdd az sky130_fd_sc_hd__buf_2
-xazinv azp vss vss vdd vdd azb sky130_fd_sc_hd__inv_2
-xoebuf oep vss vss vdd vdd oe sky130_fd_sc_hd__buf_2
-xoeinv oep vss vss vdd vdd oeb sky130_fd_sc_hd__inv_2
-xph1o ph1d rstl vss vss vdd vdd ph1 sky130_fd_sc_hd__or2_1
-xph2o ph2d rstlb vss vss vdd vdd ph2 sky130_fd_sc_hd__and2_1
+* Reset closes S_az and S_o together and holds the plates in phi1: oe = oec or rstl,
+* az = azc or rstl, ph1 = ph1c or rstl.
+xoep1 oe oecb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xoep2 oe rstlb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xoen1 oe oecb oen vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoen2 oen rstlb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoebp oeb oe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xoebn oeb oe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* plate selection: Cdv to vbe1 in phi1 and to vbe8 for bs = 0. For bs = 1 Cdv floats, which moves no
-* charge, and keeps its 530 fF off vbe1 while Cv draws its packet from that node.
-xsdv8 ph2 bslb vss vss vdd vdd sdv8 sky130_fd_sc_hd__and2_1
-xsv0 ph2 bslb ph1 vss vss vdd vdd sv0 sky130_fd_sc_hd__a21o_1
-xsv1 ph2 bsl vss vss vdd vdd sv1 sky130_fd_sc_hd__and2_1
-xsdv1b ph1 vss vss vdd vdd sdv1b sky130_fd_sc_hd__inv_1
-xsdv8b sdv8 vss vss vdd vdd sdv8b sky130_fd_sc_hd__inv_1
-xsv1b sv1 vss vss vdd vdd sv1b sky130_fd_sc_hd__inv_1
+xazp1 az azcb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xazp2 az rstlb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xazn1 az azcb azn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xazn2 azn rstlb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xazbp azb az vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xazbn azb az vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xph1p1 ph1 ph1cb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xph1p2 ph1 rstlb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xph1n1 ph1 ph1cb ph1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xph1n2 ph1n rstlb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xph1bp ph1b ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xph1bn ph1b ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* PLATE SELECTION
+* Cdv to vbe1 in phi1 and to vbe8 for bs = 0. For bs = 1 Cdv floats, which moves no charge, and
+* keeps its 530 fF off vbe1 while Cv draws its packet from that node.
+* sdv8 = ph2c and not bsl and not rstl
+xsdv8p1 sdv81 ph2cb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xsdv8p2 sdv82 bsl sdv81 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xsdv8p3 sdv8 rstl sdv82 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xsdv8n1 sdv8 ph2cb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsdv8n2 sdv8 bsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsdv8n3 sdv8 rstl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsdv8bp sdv8b sdv8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsdv8bn sdv8b sdv8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* sv1 = ph2c and bsl and not rstl
+xsv1p1 sv11 ph2cb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xsv1p2 sv12 bslb sv11 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xsv1p3 sv1 rstl sv12 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xsv1n1 sv1 ph2cb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsv1n2 sv1 bslb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsv1n3 sv1 rstl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsv1bp sv1b sv1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsv1bn sv1b sv1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* plates = sdv8 or sv1, for the interlock of ph1c
+xplatesp1 plates sdv8b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xplatesp2 plates sv1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xplatesn1 plates sdv8b platesn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xplatesn2 platesn sv1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* sv0 = ph1 or sdv8: Cv on vss in phi1 and for bs = 0
+xsv0p1 sv0 ph1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsv0p2 sv0 sdv8b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsv0n1 sv0 ph1b sv0n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsv0n2 sv0n sdv8b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * BOTTOM-PLATE SWITCHES
 * transmission gates on the vbe nodes, which sit near 0.8 V; about 3 kohm, under 2 ns against Cdv
 xmdv1n vbe1 ph1 bdv vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdv1p vbe1 sdv1b bdv vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdv1p vbe1 ph1b bdv vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdv8n vbe8 sdv8 bdv vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdv8p vbe8 sdv8b bdv vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmv1n vbe1 sv1 bv vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
