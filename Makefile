@@ -73,13 +73,18 @@ convert: cosim
 	echo "conversion at $(CORNER) and $(TEMP) C took $$(( $$(date +%s) - start )) s"
 
 # CROSSED CORNERS
-# The shortest benches at the corners of benches/crossings.toml, outside CI, two runs at a time.
-# The results are recorded in doc/crossings.md.
+# Every transistor bench once at the corners of benches/crossings.toml, outside CI, the whole
+# circuit at both ends of the temperature range and in the middle. The results are recorded in
+# doc/crossings.md.
 CROSSINGS := ff_hot_lowvdd,ss_cold_passlow,ff_hot_passhigh
 
-crossings: logic
-	signoff sim benches/crossings.toml gain stab settle startup wake --corner $(CROSSINGS) -j 2 \
-	    --out build/crossings
+crossings: logic cosim
+	signoff sim benches/crossings.toml gain stab settle startup wake power pdcurrent \
+	    --corner $(CROSSINGS) -j 3 --out build/crossings/blocks
+	signoff sim benches/crossings.toml density --corner $(CROSSINGS) --at temp=0,35,70 -j 3 \
+	    --out build/crossings/density
+	signoff sim benches/crossings.toml convert --corner $(CROSSINGS) -j 3 \
+	    --out build/crossings/convert
 
 # TESTS
 test: build/pydeps.stamp logic-test logic-test-gates
