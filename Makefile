@@ -16,9 +16,9 @@ define run_testbench
 	tail -n 1 $(2) | grep -Eq '^[0-9]+ passed, 0 failed$$'
 endef
 
-.PHONY: all logic logic-test logic-test-gates cosim convert crossings test clean clean-logic
+.PHONY: all logic logic-test logic-test-gates cosim layout convert crossings test clean clean-logic
 
-all: logic logic-test logic-test-gates cosim
+all: logic logic-test logic-test-gates cosim layout
 
 TEMP ?= 27
 CORNER ?= tt
@@ -62,6 +62,20 @@ $(LOGIC)/ut_ctrl_cosim.vvp: tb/ut_ctrl_cosim_top.sv rtl/ut_ctrl.sv
 
 clean-logic:
 	rm -rf $(LOGIC)
+
+# LAYOUT
+# The integrator core, drawn by layout/ut_integrator.tcl in Magic from the kit's device generators.
+# It takes seconds, so it always runs; the GDS is never committed.
+LAYOUT := build/layout
+MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p $(LAYOUT)
+	rm -f $(LAYOUT)/ut_integrator.gds
+	cd $(LAYOUT) && UT_GDS=ut_integrator.gds $(MAGIC) ../../layout/ut_integrator.tcl \
+	    < /dev/null > magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
+	@grep -q '^ut_integrator: wrote' $(LAYOUT)/magic.log || { grep -i -B2 -A2 error $(LAYOUT)/magic.log | tail -n 20; exit 1; }
+	test -s $(LAYOUT)/ut_integrator.gds
 
 # MAIN JOB
 # One 1024-cycle conversion of the whole circuit on transistors, logic in d_cosim. signoff prints

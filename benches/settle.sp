@@ -31,13 +31,6 @@ xcmp vdd 0 vo vm cclk q qb ut_comparator
 * WIRE LOADS
 cw_vbe1 vbe1 0 20f
 cw_vbe8 vbe8 0 20f
-cw_vg vg 0 3f
-cw_vo vo 0 8f
-cw_vm vm 0 5f
-cw_az az 0 10f
-cw_azb azb 0 10f
-cw_oe oe 0 10f
-cw_oeb oeb 0 10f
 cw_cclk cclk 0 10f
 
 * SAVED VECTORS

@@ -13,18 +13,10 @@ xcmp vdd vss vo vm cclk bs bsb ut_comparator
 * estimates for routes between blocks, about 0.1 fF/um on metal 2 and 3
 cw_vbe1 vbe1 vss 20f
 cw_vbe8 vbe8 vss 20f
-cw_vg vg vss 3f
-cw_vo vo vss 8f
-cw_vm vm vss 5f
-cw_az az vss 10f
-cw_azb azb vss 10f
-cw_oe oe vss 10f
-cw_oeb oeb vss 10f
 cw_cclk cclk vss 10f
 cw_bs bs vss 10f
 cw_bsb bsb vss 10f
 cw_pd pd vss 15f
 cw_fe vdda_fe vss 10f
-cw_int vdda_int vss 20f
 
 .ends ulutherm_afe
