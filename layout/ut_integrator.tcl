@@ -146,10 +146,12 @@ set YP [ymax $rowP 0.655]
 # Row geometry. The rows are centred on yN and yP; the channels fill the space between.
 set TP 0.8
 set TW 0.4
-set tracks(C)  {vss vint vg vo n1 vbn vbp vm nr rn3 rn2 rn1}
-set tracks(Bl) {vg vm vbn vbp vss az oe}
-set tracks(Bu) {oeb azb vdda_int vbn vbp vm vg}
-set tracks(A)  {rp1 rp2 rp3 pr p1 vo vbp vbn vm vg vint vdda_int vdd vss}
+# vg sits at the edge of each channel next to its row, with a supply track between it and vm,
+# and az, oe, azb, oeb meet in the middle of channel B, as far from vg as the channel allows.
+set tracks(C)  {vss vg vint vo n1 vbn vbp vm nr rn3 rn2 rn1}
+set tracks(Bl) {vg vss vm vbn vbp az oe}
+set tracks(Bu) {oeb azb vbn vbp vm vdda_int vg}
+set tracks(A)  {rp1 rp2 rp3 pr p1 vo vbp vbn vm vdda_int vg vss vint vdd}
 
 set y 0.6
 foreach ch {C Bl Bu A} gap {0 1 0 1} {
@@ -159,8 +161,8 @@ foreach ch {C Bl Bu A} gap {0 1 0 1} {
 }
 set yAtop [expr {$y - $TP}]
 
-# Cross columns at the left, vg nearest the switches.
-set colnets {vg vo vint vm vbp vbn vdda_int vss}
+# Cross columns at the left: vg nearest the switches, shielded by vss from the others.
+set colnets {vg vss vo vint vm vbp vbn vdda_int}
 set x0 1.0
 set i 0
 foreach net [lreverse $colnets] { set colx($net) [expr {$x0 + $i * $TP}]; incr i }
@@ -228,9 +230,13 @@ for {set r 0} {$r < 4} {incr r} {
         }
     }
 }
-# bottom plates: vint is one plate under the Cint units; vss under the ring and the core dummy
-rect metal3 [expr {[ux 1] - 3.43}] [expr {[uy 1] - 2.7}] [expr {[ux 5] + 3.43}] [expr {[uy 2] + 2.7}]
-rect metal3 [ux 5] [expr {[uy 1] - 1.0}] [ux 6] [expr {[uy 1] + 1.0}]
+# bottom plates: vint joins the Cint units along rows 1 and 2, with two narrow bridges across the
+# gap where the vg strap runs; vss joins the ring and the core dummy
+rect metal3 [expr {[ux 1] - 3.43}] [expr {[uy 1] - 2.7}] [expr {[ux 6] + 3.43}] [expr {[uy 1] + 2.7}]
+rect metal3 [expr {[ux 1] - 3.43}] [expr {[uy 2] - 2.7}] [expr {[ux 5] + 3.43}] [expr {[uy 2] + 2.7}]
+foreach c {2 4} {
+    rect metal3 [expr {[ux $c] + 2.4}] [expr {[uy 1] + 2.0}] [expr {[ux $c] + 3.2}] [expr {[uy 2] - 2.0}]
+}
 rect metal3 [expr {[ux 0] - 3.43}] [expr {[uy 0] - 2.7}] [expr {[ux 6] + 3.43}] [expr {[uy 0] + 2.7}]
 rect metal3 [expr {[ux 0] - 3.43}] [expr {[uy 3] - 2.7}] [expr {[ux 7] + 3.43}] [expr {[uy 3] + 2.7}]
 rect metal3 [expr {[ux 0] - 3.43}] [expr {[uy 0] - 2.7}] [expr {[ux 0] + 3.43}] [expr {[uy 3] + 2.7}]

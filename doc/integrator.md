@@ -87,6 +87,66 @@ A third instance with S_o open and the same gate signal takes away the amplifier
 current, so the forward vo carries the current into S_o and Cint alone. pm_deg is read where
 |v(return)/v(vg)| crosses 0 dB.
 
+## Layout
+
+layout/ut_integrator.tcl draws the block in Magic from the kit's device generators, with every
+device, size and net of ip/ut_integrator.sp, and `make layout` writes
+build/layout/ut_integrator.gds (never committed). doc/ut_integrator_layout.png is made from it by
+`$PYTHON_EXE tools/layout_png.py build/layout/ut_integrator.gds doc/ut_integrator_layout.png`.
+
+![ut_integrator layout](ut_integrator_layout.png)
+
+Floorplan, bottom to top: a channel of metal3 tracks for the NMOS sources and drains; the NMOS row;
+a channel for the gates; the PMOS row; a channel for the PMOS sources and drains; the capacitor
+array. Every terminal reaches its track on a straight metal2 stub, and a net with tracks in more
+than one channel is joined by a metal2 column at the left edge. S_az and S_o sit at the left end of
+both rows, next to the vg column, so the vg tracks end at the input pair. vg runs at the outer edge
+of each channel beside its row, with vss or vdda_int between it and vm; az, oe, azb and oeb meet in
+the middle of the gate channel. The switch PMOS have their own n-well on vdd, 2.2 um from the
+amplifier's n-well on vdda_int. Every device has its own guard ring, tied to vss (NMOS), vdda_int
+or vdd.
+
+Matching:
+
+- Input pair and replica, in both rows: dummy, R1, A, R2, R3, B, R4, dummy, all the same unit
+  finger in the same orientation. The two main fingers and the four replica fingers have the same
+  centroid. The dummies have every terminal on the rail.
+- Cint: 11 units in the middle two rows of an 8 x 4 array of 5 x 5 um units. The six vm units fill
+  the bottom row, and shorted dummy units on vss fill the rest of the ring and the twelfth middle
+  place. The top plates of Cint join a metal4 strap between the two rows, and the bottom plates
+  (vint) join on metal3 with two narrow bridges under it.
+- Mp2 is two fingers of 10 um and Mn2 one of 10 um. The kit's models are binned by finger width.
+  In a first draft, fingers of 2.5 um took another bin than the schematic's 20 um and 10 um
+  devices, and int_gain at ff_hot fell from 44.5 dB to 41.8 dB.
+
+Area: 77.3 x 84.9 um (6562 um2); the capacitor array takes 69.9 x 25.2 um of it, and the routing
+channels most of the rest. Extracted wiring:
+417 fF in all. On vg it is 69 fF: 36.5 fF to vint (29 fF of it is the fringe that Magic finds
+around the 11 MIM units, 2.6 fF a unit, on top of the kit model), 19 fF to vss, 2.8 fF to vm and
+2.2 fF to vo. vo has 41 fF, vm 79 fF (36 fF to vss), vint 75 fF (26 fF to vss, mostly the bottom
+plates to the substrate).
+
+The estimated wire loads on the integrator's own ports (cw_vg, cw_vo, cw_vm, cw_az, cw_azb, cw_oe,
+cw_oeb, cw_int) are gone from ip/ulutherm_afe.sp and benches/settle.sp. signoff/ulutherm.toml
+gives ut_integrator its layout, so every whole-circuit bench simulates the extracted core.
+
+Sign-off of the block alone: `signoff run signoff/ut_integrator.toml` (2026-12-26) ends SIGNOFF
+PASS. It reports no DRC violation (KLayout deck and Magic's full rules), an LVS match of 41
+devices and 10 ports, and the layout fault caught by LVS. int_gain on the extracted core is
+shown below. Its bench, benches/gain_core.sp, is benches/gain.sp without the comparator, which is
+not drawn yet and loads vo and vm with bare gates only at DC.
+
+| Corner | int_gain extracted (dB) | schematic (dB) |
+|---|---|---|
+| tt | 52.25 | 52.26 |
+| ss_cold | 53.00 | 53.05 |
+| ff_hot | 44.45 | 44.50 |
+
+Whole circuit at tt with the extracted core: `signoff sim signoff/ulutherm.toml gain --corner tt` gives
+gain_db 52.25 dB. `signoff sim signoff/ulutherm.toml stab --corner tt` gives pm_deg 86.1 deg with the
+UGF at 18.8 MHz, against 87.2 deg and 23.1 MHz on the schematic (`--schematic`). The UGF falls by the
+parasitics on vg, vo and the Cint bottom plate.
+
 ## Not yet run
 
 - The crossings (fast and hot at 1.62 V, slow and cold at 1.98 V) and mismatch.
