@@ -120,8 +120,7 @@ Matching:
   devices, and int_gain at ff_hot fell from 44.5 dB to 41.8 dB.
 
 Area: 77.3 x 84.9 um (6562 um2); the capacitor array takes 69.9 x 25.2 um of it, and the routing
-channels most of the rest. Extracted wiring:
-417 fF in all. On vg it is 69 fF: 36.5 fF to vint (29 fF of it is the fringe that Magic finds
+channels most of the rest. Extracted wiring: 417 fF in all. On vg it is 69 fF: 36.5 fF to vint (29 fF of it is the fringe that Magic finds
 around the 11 MIM units, 2.6 fF a unit, on top of the kit model), 19 fF to vss, 2.8 fF to vm and
 2.2 fF to vo. vo has 41 fF, vm 79 fF (36 fF to vss), vint 75 fF (26 fF to vss, mostly the bottom
 plates to the substrate).
@@ -145,7 +144,10 @@ not drawn yet and loads vo and vm with bare gates only at DC.
 Whole circuit at tt with the extracted core: `signoff sim signoff/ulutherm.toml gain --corner tt` gives
 gain_db 52.25 dB. `signoff sim signoff/ulutherm.toml stab --corner tt` gives pm_deg 86.1 deg with the
 UGF at 18.8 MHz, against 87.2 deg and 23.1 MHz on the schematic (`--schematic`). The UGF falls by the
-parasitics on vg, vo and the Cint bottom plate.
+parasitics on vg, vo and the Cint bottom plate. At the other corners, with `--corner ss_cold,ff_hot`,
+pm_deg is 85.7 and 86.0 deg, with the UGF at 10.0 and 28.8 MHz. `signoff sim signoff/ulutherm.toml
+settle` read 110.7 ns at tt and 351.1 ns at ss_cold, against 105.2 and
+344.1 ns on the schematic with the estimated loads, and a limit of 400 ns.
 
 ## Not yet run
 
