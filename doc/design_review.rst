@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it. They worked concrete cases
 through the plan and its budgets by hand, and no circuit was simulated for the review. A second
 reading of the plan later added cases 9 to 12. Case 13 came later from the measured run times of
-the benches. Each row below gives the failing case, its severity, the fix or the reason for none,
+the benches. Cases 14 to 18 come from a review of the first working circuit, which read its
+netlists, benches and wake measurement and ran the density deck under several simulator settings. Each row below gives the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it now.
 
 .. list-table::
@@ -104,11 +105,54 @@ and the test or run that covers it now.
        with pd still from ut_ctrl, and times the last exit from the 1 mV band.
      - wake bench and tools/measure_wake.py with its tests.
    * - 13
-     - The longest run. One conversion of 1024 cycles on transistors, at about 720 time points a
-       cycle over 369 MOSFETs with reltol 1e-4 and the trtol of 1 that d_cosim brings, takes hours
-       on one core, while CI has two hours for every bench.
+     - The longest run. One conversion of 1024 cycles on transistors took 2.6 hours on one core
+       (1140 accepted time points a cycle over 453 MOSFETs, reltol 1e-4, and the trtol of 1 that
+       d_cosim brings), while CI has two hours for every bench.
      - serious
-     - None within CI. KLU and reading the logic's idle outputs at the bridge shortened the
-       density and conversion runs with the same waveforms. The conversion row stands in signoff/pending,
-       CI stops its bench at a 40-minute time-out, and `make convert` runs it whole.
-     - convert bench in CI (stopped at its time-out) and `make convert` outside CI.
+     - ut_sampler rebuilt from hand-written gates (129 MOSFETs, no kit cells, so benches/kit_cells.sp
+       went away), gear integration, and a 100 ns largest step that the circuit does not depend on.
+       The conversion bench now runs whole in CI. The 400 points a cycle aimed at were not reached
+       (design notes, "Time points a cycle").
+     - convert bench in CI; the step test of the density deck at 100 and 500 ns (design notes).
+   * - 14
+     - The packet stayed exposed through the comparator window. S_o stayed closed about 88 ns after
+       clk rose, the plates were still selected by a kit latch, and the new decision sat at its
+       input. At a 10 ns step the latch, the StrongARM and the NOR latch flipped in one 0.67 ns step
+       and the state stuck at +96 mV.
+     - serious
+     - Opening the plates inside the window would put their switches' channel charge into Cint,
+       a different amount for each decision, so the plates stay on their phi2 sources until S_o
+       has opened. They are selected by a hand-written static latch whose hold loop is always
+       driven, opened only after both phi2 plate switches are off. The plates leave phi1 while
+       S_az still holds vg, so no switch's turn-off charge reaches Cint.
+     - settle bench (packets of +50.5 and -68.9 mV at tt against +51.0 and -69.3 mV from VBE and
+       dVBE); density bench at 100 and 500 ns largest steps, same decisions, states within 1 uV.
+   * - 15
+     - The wake figure was the 300 ns blanking window: en came 5 ns after a rising clk edge and
+       every sample within 300 ns of a rising edge was left out, with rst from a source and vm
+       not timed.
+     - moderate
+     - See the wake bench and tools/measure_wake.py.
+     - wake bench at every corner; the measurement's tests, with settling that ends inside a
+       blanked window.
+   * - 16
+     - mu was computed from a second front end in the deck, which draws its own mismatch, so a
+       mismatch run compared the density with another die's mu.
+     - serious
+     - tools/measure_density.py takes VBE and dVBE from the converting front end itself, 20 ns
+       before each counted falling clk edge, where both emitters have recovered from every kick.
+     - density, density_mismatch and convert benches; the measurement's tests with kicked
+       emitters.
+   * - 17
+     - The stability bench grounded the sampling capacitors' bottom plates, which in phi2 sit
+       behind their switches and the front-end nodes.
+     - moderate
+     - See the stab bench.
+     - stab bench at every corner.
+   * - 18
+     - The integrator's switches were nfet_01v8_lvt at L of 0.15 um, below the 0.35 um that the
+       specification asks of the integrator's LVT devices.
+     - moderate
+     - S_az and S_o at L = 0.35 um, the PMOS twice as wide as the NMOS so that their channel
+       charges roughly cancel near the self-bias point.
+     - LVS of the drawn core against ip/ut_integrator.sp (signoff/ut_integrator.toml).

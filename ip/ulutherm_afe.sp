@@ -1,4 +1,4 @@
-* ulutherm_afe: the five analog blocks wired, with estimated wire loads until the core is drawn
+* ulutherm_afe: the five analog blocks wired, with estimated wire loads on the undrawn blocks
 
 .subckt ulutherm_afe vdd vss clk pd rst bs vo vm
 

@@ -1,7 +1,6 @@
 # Design notes
 
-Each entry is a design failure met on the way to the first working circuit, with its cause and
-the fix now in the sources. Figures are from the schematic at the corner named, run with
+Each entry is a design failure met on the way, with its cause and the fix now in the sources. Figures are from the schematic at the corner named, run with
 `signoff sim`.
 
 ## Comparator decided against a 1 mV input at tt
@@ -112,8 +111,9 @@ the fix now in the sources. Figures are from the schematic at the corner named, 
 - Cause: the same numerical flip as in the note above. The latch's storage nodes had no junction
   or wiring capacitance, because the kit cells inside ut_sampler reached ngspice from the kit's
   plain netlist; the tighter reltol had only made the flip rarer.
-- Fix: benches/kit_cells.sp instantiates each kit cell used inside the blocks once, on its own
-  supply pin, so that signoff supplies their extracted netlists. ngspice keeps the first
+- Fix: benches/kit_cells.sp instantiated each kit cell used inside the blocks once, on its own
+  supply pin, so that signoff supplied their extracted netlists. It went away with the sampler of
+  hand-written gates, which holds no kit cell. ngspice keeps the first
   definition and ignores the plain one (its log says so for each cell). The same 128 cycles at
   ff_hot and 35 C then gave density_err 0.0004, with packets of only +53.0 and -67.7 mV. Runs
   take about 1.8 times as long.
@@ -194,3 +194,73 @@ the fix now in the sources. Figures are from the schematic at the corner named, 
   The power, pdcurrent, settle, start-up and gain benches have no co-simulated logic and run at
   trtol 7. A copy of the power deck at trtol 1 read 36.41 uW against the bench's 36.48 uW; the
   others were not rerun at trtol 1.
+
+## The packet stayed exposed through the comparator window
+
+- Seen: at a 10 ns largest step (gear, trtol 7) the kit-cell sampler's bs latch, the StrongARM and
+  the NOR latch flipped in one 0.67 ns step at the end of the comparator window, vg jumped 154 mV
+  and the state stuck at +96 mV. With the kit cells' 35 or so gates switching in cascades at three
+  edges a cycle, the density deck cost 1140 accepted time points a cycle.
+- Cause: for about 88 ns after clk rose S_o stayed closed while the plates were selected by a kit
+  latch whose input already held the next decision, and the window ended on a slow
+  res_xhigh_po ramp that the solver reached with a large step. Any upset of that latch went
+  straight into Cint.
+- Fix: ut_sampler is now hand-written (129 MOSFETs). The plates cannot leave their phi2 sources
+  while S_o is closed, because their switches' channel charge would then go into Cint, a
+  different amount for each decision. So bs is held through phi2 and the window by a static
+  latch whose hold loop is always driven, and which opens only once both phi2 plate switches are
+  off. The four phases form one interlocked ring: when clk falls the plates leave phi1 while S_az
+  still holds vg, then S_az opens, S_o closes and the plates move. The window is a 0.42/8 um NMOS
+  discharging seven MIM units, which tracks the amplifier's speed and needs no res_xhigh_po.
+- Settle bench packets (`signoff sim signoff/ulutherm.toml settle`, schematic): +50.5 and
+  -68.9 mV at tt, against +51.0 and -69.3 mV for 10/11 of dVBE and 1/11 of VBE from the same
+  run's front end; +45.7/-72.6 mV at ss_cold and +58.6/-62.6 mV at ff_hot. The window (clk rising
+  to oe falling) is 66 ns at tt, 104 ns at ss_cold and 49 ns at ff_hot.
+
+## Trapezoidal integration flipped the StrongARM at ff_hot
+
+- Seen: the first run of the new sampler at ff_hot and a 10 ns largest step decided 1 on a state
+  of -55 mV, and later states reached -118 mV.
+- Cause: 56 ns into its evaluation the regenerated StrongARM flipped in one 0.4 ns step that
+  followed a 6 ns step, with no input to drive it. Trapezoidal integration rings on its stiff
+  nodes. With itl4 = 100 the flip stayed.
+- Fix: gear integration for every sign-off run ([spice] options). The same 12 cycles then gave
+  the decisions and states of a 2 ns trapezoidal run.
+
+## The window's 20 um NMOS stalled the solver at ss_cold
+
+- Seen: with the window's NMOS at L = 20 um (two in series at first) the density deck stopped at
+  ss_cold with "timestep too small" as the ramp neared the detector's threshold, the first time
+  after wake.
+- Cause: not traced further than the device. The same deck ran with L = 8 um.
+- Fix: L = 8 um and seven MIM units in place of 20 um and three.
+
+## The whole circuit needs reltol 1e-4 and trtol 1
+
+- Seen: 30 us of the density deck at tt and ff_hot with gear gave wrong decisions and states of up
+  to +150 mV at reltol 1e-3, and at trtol 3 or 7 (`.option xtrtol`), while reltol 1e-4 at trtol 1
+  gave the same states at 10 and 50 ns largest steps. Ideal 520 kohm resistors in place of the
+  front end's res_xhigh_po gave the same wrong results, so the resistor model is not the cause.
+- Cause: at trtol 7 a time step spans several gate delays of the phase ring, and the plate
+  selection glitched at the end of the window (sdv8 high for a few ns with S_o still closed),
+  which integrates a packet. The interlocks of the ring did not remove it.
+- Fix: none in the circuit. The sign-off keeps reltol 1e-4, and d_cosim keeps trtol at 1.
+
+## Time points a cycle
+
+The whole circuit's cost is set by its time points a clock cycle and its device count. Figures are
+accepted points between 10 and 138 us of the density deck at tt and 27 C, one ngspice thread,
+read from the raw file; CPU times are ngspice's rusage on a machine shared with other runs.
+
+| Sampler | Integration, largest step | Points a cycle | MOSFETs in the deck |
+|---|---|---|---|
+| kit cells | trapezoidal, 2 ns | 1140 | 453 |
+| hand-written | gear, 20 ns | 604 | 187 |
+| hand-written | gear, 100 ns (the bench) | 583 | 187 |
+| hand-written | gear, 500 ns | 582 | 187 |
+
+The runs at 100 and 500 ns (and at 20 and 100 ns) gave the same 128 decisions and states within
+1 uV (0.96 uV and 1.4 uV), density_err 0.00237 in each. About 210 points fall in the 2 ns after
+clk falls, 130 after clk rises and 170 at the end of the comparator window, each cascade being
+some 15 gate transitions of about 10 points. The aim of 400 points a cycle would need fewer
+gates in series at each edge.

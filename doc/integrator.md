@@ -35,7 +35,7 @@ Lecture 2), section "Parameter domains for characterizing amplifier performance"
 | Replica | as above | 4 x 1/1.2 and 4 x 0.42/1.2 in series, cascodes W/8 | one eighth of the main current |
 | vbp pair | both LVT | p 0.5/9.6, n 0.42/4 | vbp 0.12 to 0.22 V below vm |
 | vbn pair | both LVT | p 0.5/1.6, n 0.42/19.2 | vbn 0.12 to 0.31 V above vm |
-| S_az, S_o | both LVT | n 0.42/0.15, p 0.42/0.35 | smallest gates with no dead zone at ss_cold |
+| S_az, S_o | both LVT | n 0.42/0.35, p 0.84/0.35 | no dead zone at ss_cold, L of the integrator's LVT devices, channel charges roughly equal |
 
 Mn1 is already at the minimum width, so a replica at W/8 cannot be drawn. The replica is made
 from the same unit fingers instead, four in series where the main devices have two in parallel. The stack settles 7 to 11 mV below the main self-bias
