@@ -3,15 +3,15 @@
 .subckt ut_frontend vdda_fe vss vbe1 vbe8
 
 * BIAS RESISTORS
-* res_xhigh_po near 2 kohm/sq, three 0.69 x 55 um segments for about 520 kohm, so 1.6 to 2.5 uA a
-* branch over 1.62 to 1.98 V and 0 to 70 C. The current sets how fast vbe8 recovers from the Cdv
-* packet (about 54 mV deep), which binds settling at ss_cold.
-xr1a vdda_fe r1a vss sky130_fd_pr__res_xhigh_po w=0.69 l=55
-xr1b r1a r1b vss sky130_fd_pr__res_xhigh_po w=0.69 l=55
-xr1c r1b vbe1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=55
-xr8a vdda_fe r8a vss sky130_fd_pr__res_xhigh_po w=0.69 l=55
-xr8b r8a r8b vss sky130_fd_pr__res_xhigh_po w=0.69 l=55
-xr8c r8b vbe8 vss sky130_fd_pr__res_xhigh_po w=0.69 l=55
+* res_xhigh_po near 2 kohm/sq, one 0.69 x 165 um strip a branch for about 520 kohm: 1.9 to 2.2 uA a
+* branch at tt over 0 to 70 C, 1.36 uA at ss_cold and 0 C, 3.0 uA at ff_hot and 70 C. The current
+* sets how fast vbe8 recovers from the Cdv packet (about 54 mV deep), which binds settling at ss_cold.
+* One strip, not three in series: a node between strips has only their 4.6 fF and no junction, and
+* the kit's voltage coefficient makes a 55 um strip's resistance negative past 367 V across it, so
+* the solver could hold such a node hundreds of volts off and take it as a solution (design notes,
+* "The front-end rail jumped to -1.8 V in one time step at ss_cold and 70 C").
+xr1 vdda_fe vbe1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=165
+xr8 vdda_fe vbe8 vss sky130_fd_pr__res_xhigh_po w=0.69 l=165
 
 * PNP PAIR
 * separate instances so each unit draws its own mismatch

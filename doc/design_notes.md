@@ -138,13 +138,86 @@ the fix now in the sources. Figures are from the schematic at the corner named, 
   reproduced it at 17.616 us: in one time step vdda_fe went from 1.61 to -1.76 V (then -2.11 V)
   and vbe1 from 0.686 to 2.69 V, with every logic node steady and the header on. No circuit can
   hold vdda_fe below vss with a conducting header, so this is a wrong solution that the
-  simulator accepted, not a behaviour of the circuit. The front end's res_xhigh_po is a
-  behavioural resistor whose value depends on its own voltage and on its substrate bias.
-- The same 12 cycles were clean (state within +58/-26 mV) with the maximum time step cut from 5 to
-  2 ns, and with gear integration; they were not with rshunt = 1e12 or trtol = 1.
-- Fix: the density bench runs at a 2 ns largest step (`tran 2n 140u`).
-- The conversion bench takes the same 2 ns step. It also prints the front-end rail's lowest value
-  while converting (fe_min), so such a jump would show in its log, but no row judges that figure.
+  simulator accepted, not a behaviour of the circuit. The same 12 cycles were clean with the
+  largest step cut from 5 to 2 ns, with gear integration and with reltol 1e-5; they were not with
+  rshunt = 1e12 or trtol = 1. The density and conversion benches then took a 2 ns largest step.
+- Reproduced at a 5 ns largest step, ss_cold and 70 C, every node saved: the density deck of
+  commit 0ea504c over 20 us jumps at the same 17.6158 us; the density bench of commit 236fa7c over
+  140 us jumps at 27.6158 us and reads density_err 0.300 and residue_top +898 mV;
+  tests/cases/rail_jump.sp (front end, power switch, ut_sampler and ut_integrator, bs from a
+  source, no logic and no comparator) jumps at 16.6 to 37.6 us at each of 69, 69.5, 70, 70.5
+  and 71 C. Every jump falls at x.616 us, where the comparator-window detector of ut_sampler
+  crosses its threshold (ramp at 0.672 V) inside a 5 ns step while every other node is still.
+- The wrong point (doc/runs/rail_jump_event.csv, the 0ea504c deck, with the header's, the
+  clamp's and each segment body's current): the two nodes between the three segments of the
+  vbe1 branch sat at -136 and -406 V, so the body of xr1c carried -412 V. There the kit's
+  voltage coefficient made its resistance -0.137 times its value at 0 V, and 15.1 mA flowed from
+  -406 V up into vbe1 at +3.57 V. Of that, 4.5 mA came through xr1b and 10.6 mA came off the
+  node's 4.56 fF: exactly the trapezoidal capacitor current 2C/h·dV for 407 V in the 0.352 ns
+  step. The header carried 205 uA into a rail at -0.99 V. The vbe8 branch stayed within 3 V.
+- Cause, in three parts.
+  - The kit's equation admits the state. ngspice turns the body of res_xhigh_po, whose r is an
+    expression of its own voltages, into a B source, I = V/R(V), with R(V) = R0·(1.1228 -
+    0.1228·sqrt(1 + (1.304·Efac·V)²)) times a substrate term between 0.955 and 1.006. Efac is
+    0.0190 for a 55 um strip, so R falls to zero at 367 V across the body and is negative beyond,
+    and the current grows without bound near 367 V. The fit holds for a few volts; past 367 V it
+    is meaningless, yet it gives the discretised equations a second solution: a node between two
+    segments, which has only the strips' 4.6 fF and no junction to limit it, sits hundreds of
+    volts off while a segment of negative resistance feeds the current its capacitance takes. A B
+    source has no voltage limiting, and its convergence test, like Newton's on the nodes, asks
+    only that successive iterates agree, which they do at a true solution of the model's
+    equations; so a Newton run that strays that far converges there. On that branch the negative
+    resistance keeps pumping charge (r1b went on to -500 V), so every later step was consistent
+    with the model and was accepted too. What sent Newton that far was the 5 ns step across the
+    detector's switching; ngspice prints no iterates, so that part is not traced further.
+  - The time-step control cannot see a jump from a still history. ngspice's truncation test takes
+    each capacitor's tolerance relative to that capacitor's own current, reltol·|i|. A jump dQ
+    after still steps makes both that current (2·dQ/h) and the third divided difference of the
+    charge (dQ/(h·(h+h1)·(h+h1+h2))) proportional to dQ, so the test passes for a jump of any
+    size once h < sqrt(24·reltol·trtol·(h+h1)·(h+h1+h2)), about 7% of the previous step at
+    reltol 1e-4 and trtol 1. The first rejection proposes just that step, and ngspice starts the
+    retry from the rejected solution, so the retry lands on the same wrong solution and passes.
+    With the steps before each jump the bound predicts the step that was taken: 5 -> 0.5748 ->
+    0.3520 ns against 0.3516 ns taken (0ea504c deck), 5 -> 0.5765 -> 0.3537 ns against 0.3537 ns
+    (rail_jump.sp on the integrator of 0ea504c), 5 -> 0.5757 -> 0.3529 ns against 0.3517 ns
+    (density bench of 236fa7c). So the jump was already there at the 5 ns attempt.
+  - The earlier observations follow. A 2 ns step makes the attempt across the detector smaller and
+    the bound 0.14 ns; reltol 1e-5 lowers the bound by a factor of 3.2 and gear's constants by
+    about 2, which moved the steps off the wrong solution in that run without removing it; rshunt
+    = 1e12 adds 1 pS against milliamperes; trtol was already 1 under the co-simulated logic. None
+    of these settings removes the second solution, so none is the mend.
+- Fix: one 0.69 x 165 um strip a branch in ut_frontend in place of three 55 um segments in series.
+  No node is left between segments: the strip's ends are vdda_fe (the header's and the clamp's
+  drain junctions) and vbe1 or vbe8 (the pnp emitters and the plate switches' junctions), where a
+  stray iterate meets a junction that ngspice limits, and the strip's internal nodes hang on its
+  ends through the 104 ohm heads. Efac goes with 1/leff, so the zero of the body's resistance
+  moves to 992 V across it. The resistance is the same within 0.03 % (four heads fewer, 0.1 um
+  more body): the branch currents read 1.358 to 3.027 uA over the three corners at 0, 27 and
+  70 C against 1.358 to 3.028 uA before, and VBE and dVBE the same to 10 uV. The 165 um strip
+  puts its poly-to-substrate capacitance on its ends, 5.6 fF on each instead of 1.9 fF (6.7 and
+  2.3 fF at cap high), which adds under 0.1 ns to vbe1's and vbe8's recovery through the pnp's
+  17 kohm: int_settle at ss_cold reads 345.2 ns against 344.1 ns before (limit 400 ns).
+- Runs, `signoff sim` at ss_cold, schematic, largest step as given; fe_min is vdda_fe's lowest
+  value after wake, vbe1_max vbe1's highest (a correct run: 1.61 V and under 0.70 V):
+
+  | Deck, temperature | Front end | 5 ns | 10 ns | 20 ns |
+  |---|---|---|---|---|
+  | density bench of 236fa7c, 140 us, 70 C | three 55 um segments | jump at 27.616 us: fe_min -2.11 V, density_err 0.300, residue_top +898 mV | DD10B | DD20B |
+  | the same | one 165 um strip | fe_min 1.61 V, density_err 0.0035, residues +71.2/-45.5 mV | DD10F | DD20F |
+  | tests/cases/rail_jump.sp, 69, 70 and 71 C | three 55 um segments | jump in each: fe_min -2.11 V, vbe1_max 3.50 to 3.58 V | none at 69, 70 or 71 C | jump at 69 C (10.616 us, fe_min -2.11 V, vbe1_max 3.63 V); none at 70 and 71 C |
+  | the same | one 165 um strip | none: fe_min 1.610 V, vbe1_max 0.689 to 0.692 V | none: the same | none: the same |
+  | density deck of 0ea504c, 20 us, 70 C | three 55 um segments | jump at 17.616 us, fe_min -2.11 V | none | none |
+  | the same | one 165 um strip | none, fe_min 1.61 V | - | - |
+  | the same | three 55 um segments, body without the v() terms (a test, not a design) | none, fe_min 1.61 V | - | - |
+
+- Open: the density and conversion benches still take the 2 ns step; taking 5 ns or more back
+  needs the density rows rerun at every corner and temperature, and the figures in the README,
+  from the three-segment front end, come again from the next sign-off run. ut_sampler's
+  comparator-window delay is four 55 um res_xhigh_po segments in series, so its three middle nodes
+  carry the same exposure; the conversion bench's fe_min would show a jump of the front end but
+  not of that chain. Seen on the way: the body's current at a fixed 1 V is the same at 27 and 70 C
+  (4.0095 and 4.0097 uA), so in ngspice the B source leaves out resbody's temperature coefficient,
+  and the front end's current rises with temperature only through VBE.
 
 ## The conversion run does not fit in CI
 
