@@ -3,8 +3,8 @@
 .subckt ut_frontend vdda_fe vss vbe1 vbe8
 
 * BIAS RESISTORS
-* res_xhigh_po near 2 kohm/sq, one 0.69 x 165 um strip a branch for about 520 kohm: 1.9 to 2.2 uA a
-* branch at tt over 0 to 70 C, 1.36 uA at ss_cold and 0 C, 3.0 uA at ff_hot and 70 C. The current
+* res_xhigh_po near 2 kohm/sq, one 0.69 x 165 um strip a branch for about 520 kohm: 1.90 to 2.24 uA
+* a branch at tt over 0 to 70 C, 1.36 uA at ss_cold and 0 C, 3.03 uA at ff_hot and 70 C. The current
 * sets how fast vbe8 recovers from the Cdv packet (about 54 mV deep), which binds settling at ss_cold.
 * One strip, not three in series: a node between strips has only their 4.6 fF and no junction, and
 * the kit's voltage coefficient makes a 55 um strip's resistance negative past 367 V across it, so

@@ -141,8 +141,8 @@ the fix now in the sources. Figures are from the schematic at the corner named, 
   simulator accepted, not a behaviour of the circuit. The same 12 cycles were clean with the
   largest step cut from 5 to 2 ns, with gear integration and with reltol 1e-5; they were not with
   rshunt = 1e12 or trtol = 1. The density and conversion benches then took a 2 ns largest step.
-- Reproduced at a 5 ns largest step, ss_cold and 70 C, every node saved: the density deck of
-  commit 0ea504c over 20 us jumps at the same 17.6158 us; the density bench of commit 236fa7c over
+- Reproduced at a 5 ns largest step at ss_cold: the density deck of commit 0ea504c over 20 us at
+  70 C, every node saved, jumps at the same 17.6158 us; the density bench of commit 236fa7c over
   140 us jumps at 27.6158 us and reads density_err 0.300 and residue_top +898 mV;
   tests/cases/rail_jump.sp (front end, power switch, ut_sampler and ut_integrator, bs from a
   source, no logic and no comparator) jumps at 16.6 to 37.6 us at each of 69, 69.5, 70, 70.5
@@ -173,14 +173,15 @@ the fix now in the sources. Figures are from the schematic at the corner named, 
   - The time-step control cannot see a jump from a still history. ngspice's truncation test takes
     each capacitor's tolerance relative to that capacitor's own current, reltol·|i|. A jump dQ
     after still steps makes both that current (2·dQ/h) and the third divided difference of the
-    charge (dQ/(h·(h+h1)·(h+h1+h2))) proportional to dQ, so the test passes for a jump of any
-    size once h < sqrt(24·reltol·trtol·(h+h1)·(h+h1+h2)), about 7% of the previous step at
-    reltol 1e-4 and trtol 1. The first rejection proposes just that step, and ngspice starts the
-    retry from the rejected solution, so the retry lands on the same wrong solution and passes.
-    With the steps before each jump the bound predicts the step that was taken: 5 -> 0.5748 ->
-    0.3520 ns against 0.3516 ns taken (0ea504c deck), 5 -> 0.5765 -> 0.3537 ns against 0.3537 ns
-    (rail_jump.sp on the integrator of 0ea504c), 5 -> 0.5757 -> 0.3529 ns against 0.3517 ns
-    (density bench of 236fa7c). So the jump was already there at the 5 ns attempt.
+    charge (dQ/(h·(h+h1)·(h+h1+h2))) proportional to dQ, so the test passes for a jump of any size
+    once h < sqrt(24·reltol·trtol·(h+h1)·(h+h1+h2)), about 7% of the previous step at reltol 1e-4
+    and trtol 1. Each rejection proposes the bound as the next step, ngspice starts the retry from
+    the rejected solution, and the retry lands on the same wrong solution; within one or two
+    retries the step meets the bound and the jump passes. With the steps before each jump the
+    bound predicts the step that was taken: 5 -> 0.5748 -> 0.3520 ns against 0.3516 ns taken
+    (0ea504c deck), 5 -> 0.5765 -> 0.3537 ns against 0.3537 ns (rail_jump.sp on the integrator of
+    0ea504c), 5 -> 0.5757 -> 0.3529 ns against 0.3517 ns (density bench of 236fa7c). So the jump
+    was already there at the 5 ns attempt.
   - The earlier observations follow. A 2 ns step makes the attempt across the detector smaller and
     the bound 0.14 ns; reltol 1e-5 lowers the bound by a factor of 3.2 and gear's constants by
     about 2, which moved the steps off the wrong solution in that run without removing it; rshunt
@@ -202,14 +203,16 @@ the fix now in the sources. Figures are from the schematic at the corner named, 
 
   | Deck, temperature | Front end | 5 ns | 10 ns | 20 ns |
   |---|---|---|---|---|
-  | density bench of 236fa7c, 140 us, 70 C | three 55 um segments | jump at 27.616 us: fe_min -2.11 V, density_err 0.300, residue_top +898 mV | DD10B | DD20B |
-  | the same | one 165 um strip | fe_min 1.61 V, density_err 0.0035, residues +71.2/-45.5 mV | DD10F | DD20F |
+  | density bench of 236fa7c, 140 us, 70 C | three 55 um segments | jump at 27.616 us: fe_min -2.11 V, density_err 0.300, residue_top +898 mV | jump at 9.615 us: fe_min -2.11 V, density_err 0.347, residue_top +897 mV | jump at 13.616 us: fe_min -2.11 V, density_err 0.339, residue_top +894 mV |
+  | the same | one 165 um strip | fe_min 1.61 V, density_err 0.0035, residues +71.2/-45.5 mV | fe_min 1.61 V, density_err 0.0035, residues +71.2/-45.5 mV | fe_min 1.61 V, density_err 0.0035, residues +71.2/-45.4 mV |
   | tests/cases/rail_jump.sp, 69, 70 and 71 C | three 55 um segments | jump in each: fe_min -2.11 V, vbe1_max 3.50 to 3.58 V | none at 69, 70 or 71 C | jump at 69 C (10.616 us, fe_min -2.11 V, vbe1_max 3.63 V); none at 70 and 71 C |
   | the same | one 165 um strip | none: fe_min 1.610 V, vbe1_max 0.689 to 0.692 V | none: the same | none: the same |
   | density deck of 0ea504c, 20 us, 70 C | three 55 um segments | jump at 17.616 us, fe_min -2.11 V | none | none |
   | the same | one 165 um strip | none, fe_min 1.61 V | - | - |
   | the same | three 55 um segments, body without the v() terms (a test, not a design) | none, fe_min 1.61 V | - | - |
 
+- With the strip, the density bench at ss_cold and 70 C took 111488, 99008 and 93454 accepted
+  time points at 5, 10 and 20 ns, each with the same 62 ones.
 - Open: the density and conversion benches still take the 2 ns step; taking 5 ns or more back
   needs the density rows rerun at every corner and temperature, and the figures in the README,
   from the three-segment front end, come again from the next sign-off run. ut_sampler's
