@@ -8,7 +8,8 @@ rail jump: front end, power switch, plate switches and integrator, 40 us at a 5 
 * vdda_fe to -1.0 V, vbe1 to 3.5 V, the nodes between the resistor segments to -136 and -406 V,
 * and fe_min reads about -2.11 V. A correct run keeps fe_min at the rail (1.61 V at ss_cold) and
 * vbe1_max under 0.70 V. About 3 minutes of CPU a run.
-* Run from the project root with a scratch configuration (signoff/dev_*.toml is ignored by git):
+* The deck needs the kit-cell ut_sampler and benches/kit_cells.sp of commit 236fa7c, so it runs in
+* a checkout of that commit, from its root, with a scratch configuration:
 *   include = "signoff/ulutherm.toml"
 *   [[bench]]
 *   name = "rail_jump"

@@ -148,8 +148,8 @@ Each entry is a design failure met on the way, with its cause and the fix now in
   source, no logic and no comparator) jumps at 16.6 to 37.6 us at each of 69, 69.5, 70, 70.5
   and 71 C. Every jump falls at x.616 us, where the comparator-window detector of ut_sampler
   crosses its threshold (ramp at 0.672 V) inside a 5 ns step while every other node is still.
-- The wrong point (doc/runs/rail_jump_event.csv, the 0ea504c deck, with the header's, the
-  clamp's and each segment body's current): the two nodes between the three segments of the
+- The wrong point (the 0ea504c deck, saved with the header's, the clamp's and each segment
+  body's current): the two nodes between the three segments of the
   vbe1 branch sat at -136 and -406 V, so the body of xr1c carried -412 V. There the kit's
   voltage coefficient made its resistance -0.137 times its value at 0 V, and 15.1 mA flowed from
   -406 V up into vbe1 at +3.57 V. Of that, 4.5 mA came through xr1b and 10.6 mA came off the
@@ -213,14 +213,11 @@ Each entry is a design failure met on the way, with its cause and the fix now in
 
 - With the strip, the density bench at ss_cold and 70 C took 111488, 99008 and 93454 accepted
   time points at 5, 10 and 20 ns, each with the same 62 ones.
-- Open: the density and conversion benches still take the 2 ns step; taking 5 ns or more back
-  needs the density rows rerun at every corner and temperature, and the figures in the README,
-  from the three-segment front end, come again from the next sign-off run. ut_sampler's
-  comparator-window delay is four 55 um res_xhigh_po segments in series, so its three middle nodes
-  carry the same exposure; the conversion bench's fe_min would show a jump of the front end but
-  not of that chain. Seen on the way: the body's current at a fixed 1 V is the same at 27 and 70 C
-  (4.0095 and 4.0097 uA), so in ngspice the B source leaves out resbody's temperature coefficient,
-  and the front end's current rises with temperature only through VBE.
+- Since then the sampler holds no res_xhigh_po, and the density and conversion benches run at a
+  100 ns largest step with the strip (see "Time points a cycle"). The conversion bench still
+  prints fe_min. Seen on the way: the body's current at a fixed 1 V is the same at 27 and 70 C
+  (4.0095 and 4.0097 uA), so in ngspice the B source leaves out resbody's temperature
+  coefficient, and the front end's current rises with temperature only through VBE.
 
 ## The conversion run does not fit in CI
 
