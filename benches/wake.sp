@@ -1,4 +1,4 @@
-wake-up from en with the logic as kit cells, sampler and integrator held in reset
+wake-up from en with the logic as kit cells, timed inside the reset that ut_ctrl holds after en
 * Extracted netlists for the kit cells inside ut_sampler; see benches/kit_cells.sp
 .include benches/kit_cells.sp
 vkit vkit 0 {vdd}
@@ -12,22 +12,22 @@ vclk clk0 0 pulse(0 {vdd} 0.5u 0.2n 0.2n 0.5u 1u)
 rclk clk0 clkin 1k
 xclk clkin 0 0 vdd vdd clkb sky130_fd_sc_hd__inv_1
 xclk2 clkb 0 0 vdd vdd clk sky130_fd_sc_hd__inv_1
-* en steps 5 ns after a rising clk edge, the latest start for the reset synchroniser
-ven en0 0 pwl(0 0 2.505u 0 2.5052u {vdd})
+* en steps 5 ns after a falling clk edge. The comparator clock is stopped in sleep and first rises
+* at the next rising clk edge, so nearly 500 ns after en are seen before the first kick.
+ven en0 0 pwl(0 0 1.005u 0 1.0052u {vdd})
 ren en0 en 1k
 vrstn rstn 0 {vdd}
-* reset is held from a source, so vo stays at its self-bias point for the whole record
-vrst rst0 0 {vdd}
-rrst rst0 rst 1k
 
-xctrl vdd 0 clk rstn en 0 0 0 bs pd ctrl_rst c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 f0 f1 valid busy ut_ctrl
-xafe vdd 0 clk pd rst bs vo vm ulutherm_afe
+* ut_ctrl drives rst itself: high from en until its fifth rising clk edge, at 5.5 us
+xdut vdd 0 clk rstn en 0 0 0 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 f0 f1 valid busy ulutherm
 
 * SAVED VECTORS
-.save v(en) v(vo) v(pd) v(clk)
+* vo and vm are timed; cclk's edges start the blanking of the comparator's kicks, and rst's fall
+* ends the part of the record that is timed.
+.save v(en) v(clk) v(xdut.rst) v(xdut.xafe.cclk) v(xdut.vo) v(xdut.vm)
 
 .control
-tran 5n 22.505u
-write wake.raw v(en) v(vo) v(pd) v(clk)
+tran 5n 5.8u
+write wake.raw v(en) v(clk) v(xdut.rst) v(xdut.xafe.cclk) v(xdut.vo) v(xdut.vm)
 .endc
 .end
