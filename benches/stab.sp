@@ -13,7 +13,7 @@ rlow low lo 1k
 rhigh high hi 1k
 * The sampler is held in phi2 as in conversion: pd low, rst low, bs from a source, and clk low
 * after one pulse, which opens the sampler's latches in phi1 and then moves the plates.
-vclks clks 0 pwl(0 0 0.2u 0 0.2002u {vdd} 0.7u {vdd} 0.7002u 0)
+vclks clks 0 pwl(0 0 0.1u 0 0.1002u {vdd} 0.45u {vdd} 0.4502u 0)
 rclk clks clk 1k
 vpds pds 0 0
 rpd pds pd 1k
@@ -82,12 +82,16 @@ cw_int vdda_int 0 20f
 .control
 set num_threads=1
 option noopiter
-tran 1n 1.2u 1.15u
+* The load that the forward output draws is left out of the transient, where it only slows the
+* solver (to a crawl at ss_cold); the copies for the AC analysis have it.
+alter fload gain = 0
+alter fback gain = 0
+tran 1n 0.7u 0.65u
 write stab_bs0.raw
 let vhi = vecmax(v(vdd))
 set vhi = "$&vhi"
 alter vbs dc = $vhi
-tran 1n 1.2u 1.15u
+tran 1n 0.7u 0.65u
 write stab_bs1.raw
 shell python3 $ROOT/tools/hold_state.py run.sp stab_bs0.raw stab_bs0.sp
 shell python3 $ROOT/tools/hold_state.py run.sp stab_bs1.raw stab_bs1.sp
