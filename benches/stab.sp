@@ -93,6 +93,8 @@ set vhi = "$&vhi"
 alter vbs dc = $vhi
 tran 1n 0.7u 0.65u
 write stab_bs1.raw
+* signoff runs this deck as run.sp in the run's folder; a failed copy leaves no stab_bs*.sp, and
+* the source below then voids the run
 shell python3 $ROOT/tools/hold_state.py run.sp stab_bs0.raw stab_bs0.sp
 shell python3 $ROOT/tools/hold_state.py run.sp stab_bs1.raw stab_bs1.sp
 

@@ -194,3 +194,98 @@ the fix now in the sources. Figures are from the schematic at the corner named, 
   The power, pdcurrent, settle, start-up and gain benches have no co-simulated logic and run at
   trtol 7. A copy of the power deck at trtol 1 read 36.41 uW against the bench's 36.48 uW; the
   others were not rerun at trtol 1.
+
+## The wake figure was the blanking window
+
+- Seen: wake read 0.296, 0.305 and 0.298 us at tt, ss_cold and ff_hot, each just under the 300 ns
+  that the measure left out after every rising clk edge. en came 5 ns after a rising clk edge, so
+  the first 300 ns after it were never looked at, and rst came from a source, so the record had to
+  run 22.5 us (about 28 minutes) to give a reference.
+- Cause: the bench, not the circuit. The blanking was tied to clk and sized by hand, and vm was
+  not timed.
+- Fix: benches/wake.sp runs the IP through ip/ulutherm.sp, so ut_ctrl (kit cells) drives rst
+  itself: high from en to its fifth rising clk edge. en comes 5 ns after a falling clk edge; the
+  comparator clock is stopped in sleep and first rises at the next rising edge, so nearly 500 ns
+  after en are seen. tools/measure_wake.py takes the reference of vo and of vm from the last quiet
+  sample before rst falls (`--stop`), needs at least 4 us between en and that sample, and the
+  record ends 0.3 us after the release: 5.8 us in all. Blanking starts 1 ns ahead of each rising
+  and each falling edge of cclk as the deck saves it (`--edges`, `--lead-ns`), because the
+  comparator starts to conduct about 40 ps before cclk reaches half swing. A settling that ends
+  inside a blanked window reads as that window's end. The script prints `kick_ns`, the longest
+  time vo or vm stays outside 1 mV after a cclk edge at which it had settled, and fails the run if
+  that is longer than the blanking.
+- Kicks measured (signoff sim wake, schematic, blanking 300 ns, 2026-12-26), in ns after the cclk
+  rising and falling edges:
+
+  | Corner | vo after rise | vo after fall | vm after rise | vm after fall | cclk high |
+  |---|---|---|---|---|---|
+  | tt | 82.4 to 83.8, once 3.1 | 3.1 to 3.2 | 55.1 to 55.2 | 53.3 | 87 |
+  | ss_cold | 4.4 | 4.0 | 81.0 to 84.9 | 71.0 to 71.7 | 124 |
+  | ff_hot | 58.5 to 59.8, once 2.7 | 2.7 to 2.9 | 43.2 to 43.4 | 42.7 to 42.8 | 62 |
+
+  The long vo kicks are the comparator's own decision: in reset vo sits about 8 mV above vm, near
+  the comparator's threshold, so the latch regenerates slowly and kicks vo late in the cclk-high
+  time, or not until cclk falls. The blanking is 150 ns: the longest kick, 85 ns, plus 65 ns, and
+  longer than cclk's high time at ss_cold, so a decision that resolves late in it is covered too.
+- Result (blanking 150 ns): 0.214, 0.418 and 0.136 us at tt, ss_cold and ff_hot, set by vm each
+  time; vo settles within 29, 201 and 23 ns of en. Each run took 4 to 6 minutes on one core, with
+  another run beside it.
+
+## The stability bench grounded the sampling capacitors
+
+- Seen: pm_deg read 87.4, 86.2 and 87.4 deg with Cdv and Cv grounded at the return node.
+- Cause: in phi2 the capacitors sit behind their bottom-plate switches and the front end's vbe
+  nodes (about 12 kohm each), and for bs = 1 Cdv floats, so the return node sees Cv alone. The
+  feedback factor is then near Cint/(Cint + Cv), about 0.9 against 0.5, and the loop crosses unity
+  near 140 to 210 MHz instead of 23 MHz.
+- Fix: benches/stab.sp loads the loop with ut_pwrsw, ut_frontend and ut_sampler as in conversion,
+  the sampler in phi2 (clk low, pd low, rst low, bs from a source), for bs = 0 and bs = 1, and
+  prints the worse as pm_deg with its loop_db and ugf_mhz (pm_bs0_deg, pm_bs1_deg, ugf_bs0_mhz and
+  ugf_bs1_mhz too). An operating point of its own put the sampler in reset, because its latches
+  hold in phi2 and the solver may settle them either way. So a 0.7 us transient with one clk pulse
+  phases the sampler into phi2 for each bs, tools/hold_state.py copies the deck without its
+  .control section and with a .nodeset for every node at the end of that transient (no node is
+  named), and the AC analysis runs on that copy. The bench then checks from outside that S_az is
+  open and S_o closed, and that the return node couples to vbe8 for bs = 0 and to vbe1 for bs = 1,
+  and fails otherwise: with the clk pulse taken out it failed, with az and oe both high.
+- Result (signoff sim stab, schematic): bs = 1 is the worse everywhere.
+
+  | Corner | pm bs = 0 | pm bs = 1 | ugf bs = 1 | loop gain bs = 1 |
+  |---|---|---|---|---|
+  | tt | 116.7 deg | 81.8 deg | 160 MHz | 52.2 dB |
+  | ss_cold | 95.3 deg | 61.3 deg | 139 MHz | 52.7 dB |
+  | ff_hot | 112.8 deg | 78.2 deg | 212 MHz | 48.6 dB |
+  | ff_hot_lowvdd | 115.1 deg | 79.9 deg | 151 MHz | 48.3 dB |
+  | ss_cold_passlow | 95.2 deg | 61.6 deg | 138 MHz | 52.6 dB |
+  | ff_hot_passhigh | 109.5 deg | 80.5 deg | 207 MHz | 48.7 dB |
+
+  int_stability is met, but at ss_cold by only 1.3 deg. A run takes about 1.5 minutes.
+- The transient first ran with the current sources that load the forward output, and at ss_cold
+  it crawled (over 12 minutes of CPU for 0.3 us). They are set to zero for the transient only.
+
+## Start-up was timed on a 10 us supply ramp
+
+- Seen: startup_us read 0.023, 0.081 and 0.0077 us: over a 10 us ramp vo and vm follow the
+  supply, so the figure is near zero whatever the bias does.
+- Fix: benches/startup.sp holds two copies of the front end, each on its own supply: one ramps
+  over 10 us, the other over 1 us, as a power switch would, and both ramps end at 10 us, where
+  the timing starts. startup_us is the worse of vo and vm of both copies, with the blanking of the
+  wake bench on both copies' cclk.
+- Result (signoff sim startup, schematic, about 3 minutes a corner):
+
+  | Corner | 10 us ramp | 1 us ramp |
+  |---|---|---|
+  | tt | 0.023 us | 0.096 us |
+  | ss_cold | 0.081 us | 0.274 us |
+  | ff_hot | 0.0077 us | 0.053 us |
+
+  vm sets every figure; vo is within 1 mV by the end of either ramp, or within 1 ns of it.
+
+## Power is averaged over 16 cycles in CI
+
+- The plan averages conversion power over 32 cycles; the power bench averages over 16 (10.5 to
+  26.5 us), because the whole circuit with the logic as kit cells runs slowly.
+- Run outside CI: `signoff sim benches/power32.toml power32 --corner tt -j 1` (2026-12-26,
+  schematic, 2273 s wall on a loaded machine). Its deck is the power bench's, run on to 42.5 us:
+  36.584 uW over the 32 cycles from 10.5 to 42.5 us, and 36.543 uW over the bench's 16 in the same
+  run, 0.11 % lower. Sixteen cycles stand for 32 within 0.5 %, so CI keeps 16.
