@@ -26,6 +26,8 @@ xdut vdd 0 clk rstn en 0 0 0 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 f0 f1 valid busy ulut
 .save v(vdd) vdd#branch
 
 .control
+* 16 cycles, from 10.5 to 26.5 us. A run over the plan's 32 (benches/power32.sp, outside CI) read
+* 0.11 % more (design notes, "Power is averaged over 16 cycles in CI").
 tran 5n 26.5u
 meas tran idd avg i(vdd) from=10.5u to=26.5u
 meas tran vsup avg v(vdd) from=10.5u to=26.5u
