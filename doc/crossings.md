@@ -11,6 +11,24 @@ of benches/crossings.toml, outside CI:
 
 Slow and cold at the low supply is the sign-off corner ss_cold, so it is not repeated here.
 
+## Run of 2026-12-26: the reworked wake, stab and start-up benches
+
+`signoff sim benches/crossings.toml wake startup` and `... stab` with the three corners above,
+schematic, reltol 1e-4, after the rework of those benches (design notes, "The wake figure was the
+blanking window", "The stability bench grounded the sampling capacitors" and "Start-up was timed
+on a 10 us supply ramp"). Gain and settle were not rerun; their rows below stand.
+
+| Row (limit) | ff_hot_lowvdd | ss_cold_passlow | ff_hot_passhigh | Met |
+|---|---|---|---|---|
+| wake_us (max 2) | 0.197 | 0.317 | 0.180 | yes |
+| pm_deg (min 60), bs = 1 | 79.9 | 61.6 | 80.5 | yes |
+| startup_us (max 2) | 0.082 | 0.181 | 0.077 | yes |
+
+The wake bench also printed the longest comparator kick, 62.3, 72.5 and 105.3 ns (start-up 62.1,
+72.5 and 106.6 ns), against its blanking of 150 ns; for bs = 0 the phase margin was 115.1, 95.2
+and 109.5 deg. The wake and start-up runs took 640 s for the six at two at a time, the stab runs
+180 s for the three.
+
 ## Run of 2026-12-25, second
 
 Schematic, `signoff sim benches/crossings.toml gain stab settle startup wake` with the three

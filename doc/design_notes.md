@@ -225,8 +225,10 @@ the fix now in the sources. Figures are from the schematic at the corner named, 
 
   The long vo kicks are the comparator's own decision: in reset vo sits about 8 mV above vm, near
   the comparator's threshold, so the latch regenerates slowly and kicks vo late in the cclk-high
-  time, or not until cclk falls. The blanking is 150 ns: the longest kick, 85 ns, plus 65 ns, and
-  longer than cclk's high time at ss_cold, so a decision that resolves late in it is covered too.
+  time, or not until cclk falls. The blanking is 150 ns: the longest kick at these corners, 85 ns,
+  plus 65 ns, and longer than cclk's high time at ss_cold, so a decision that resolves late in it
+  is covered too. At the crossed corners the longest kick was 107 ns, at ff_hot_passhigh, where
+  the slow passives stretch cclk's high time ("Crossed corners", in doc/).
 - Result (blanking 150 ns): 0.214, 0.418 and 0.136 us at tt, ss_cold and ff_hot, set by vm each
   time; vo settles within 29, 201 and 23 ns of en. Each run took 4 to 6 minutes on one core, with
   another run beside it.
