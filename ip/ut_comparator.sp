@@ -40,4 +40,10 @@ xmp18 qb q n17 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.
 xmn19 qb seta vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmn20 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* LATCH CAPACITANCE
+* 35 fF on each latch node, so that a large time step across the sampler's window end cannot
+* settle the latch in its other state (design notes). The set pulses still flip it within 2 ns.
+xcq q vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcqb qb vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+
 .ends ut_comparator

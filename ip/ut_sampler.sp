@@ -39,10 +39,10 @@ xlaten2 late clkgb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 
 * NON-OVERLAPPING PHASES
 * One ring of four phases. When clk falls: ph1 off, then azc off, then oec on, then ph2c on.
-* When late rises the order is reversed, and azc also waits for the comparator's reset. The
-* plates leave phi1 while S_az still holds vg, so their switches' channel charge never reaches
-* Cint. S_o and S_az wait for each other through two inverters, the depth of their drivers. The
-* ring runs in reset too, so the reset latch below still opens.
+* When late rises the order is reversed. The plates leave phi1 while S_az still holds vg, so
+* their switches' channel charge never reaches Cint. S_o and S_az wait for each other through two
+* inverters, the depth of their drivers. The ring runs in reset too, so the reset latch below
+* still opens.
 * oec = not late and not azc
 xoecp1 oec1 azcd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xoecp2 oec late oec1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
@@ -52,8 +52,6 @@ xoecbp oecb oec vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 xoecbn oecb oec vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoecdp oecd oecb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xoecdn oecd oecb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xoecbdp oecbd oecd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xoecbdn oecbd oecd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * ph2c = oec and not azc and not ph1
 xph2cp1 ph2c1 oecb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xph2cp2 ph2c2 azc ph2c1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
@@ -63,19 +61,17 @@ xph2cn2 ph2c azc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 xph2cn3 ph2c ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xph2cbp ph2cb ph2c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xph2cbn ph2cb ph2c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* azc = not oec and not ph2c and not cclk and (late or ph1)
+* azc = not oec and not ph2c and (late or ph1)
 xheldp1 held1 late vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xheldp2 held ph1 held1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xheldn1 held late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xheldn2 held ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xazcp1 azc1 oecd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xazcp2 azc2 held azc1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xazcp3 azc3 ph2c azc2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xazcp4 azc cclk azc3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xazcp1 azc1 oecd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xazcp2 azc2 held azc1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xazcp3 azc ph2c azc2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xazcn1 azc oecd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xazcn2 azc held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xazcn3 azc ph2c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xazcn4 azc cclk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xazcbp azcb azc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xazcbn azcb azc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xazcdp azcd azcb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -89,14 +85,19 @@ xph1bp ph1b ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 xph1bn ph1b ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * COMPARATOR CLOCK
-* cclk rises with clk, while S_o is closed, and falls once S_o has opened. S_az waits for it, so
-* the comparator is reset while vo still holds the state: a reset overlapping the jump of vo when
-* S_az closes let the StrongARM decide again, and the decision flipped (design notes). Its reset
-* kick lands where S_o is open and is absorbed once S_az closes.
+* cclk is a pulse of 5 to 12 ns from each rising clk edge, long enough for the StrongARM to
+* regenerate from a fraction of a millivolt. The comparator is then back in reset long before the
+* window ends, and its reset kick lands while S_o is closed, where the amplifier absorbs it. Only
+* the set-reset latch holds the decision through the window, with nothing switching around it
+* when the window ends on a step that the solver may take large (design notes). A 0.42/4 um PMOS
+* into 40 fF sets the width.
+xcdlyp cdly clkgb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcdlyn cdly clkgb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xccdly cdly vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcclkp1 cclk1 clkgb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xcclkp2 cclk oecbd cclk1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xcclkp2 cclk cdly cclk1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xcclkn1 cclk clkgb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xcclkn2 cclk oecbd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcclkn2 cclk cdly vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * RESET LATCH
 * Open only in ph1, where reset forces nothing the ring does not already hold (S_az closed,
