@@ -85,7 +85,7 @@ xph1bp ph1b ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 xph1bn ph1b ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * COMPARATOR CLOCK
-* cclk is a pulse of 5 to 12 ns from each rising clk edge, long enough for the StrongARM to
+* cclk is a pulse of 9 to 28 ns from each rising clk edge, long enough for the StrongARM to
 * regenerate from a fraction of a millivolt. The comparator is then back in reset long before the
 * window ends, and its reset kick lands while S_o is closed, where the amplifier absorbs it. Only
 * the set-reset latch holds the decision through the window, with nothing switching around it
