@@ -80,7 +80,7 @@ layout:
 # MAIN JOB
 # One 1024-cycle conversion of the whole circuit on transistors, logic in d_cosim. signoff prints
 # the bench's code, mu and density_err.
-convert: cosim
+convert: cosim layout
 	@start=$$(date +%s); \
 	signoff sim signoff/ulutherm.toml convert --corner $(CORNER) --at temp=$(TEMP) -j 1 \
 	    --out build/convert/$(CORNER)_$(TEMP) || exit 1; \
@@ -92,7 +92,7 @@ convert: cosim
 # doc/crossings.md.
 CROSSINGS := ff_hot_lowvdd,ss_cold_passlow,ff_hot_passhigh
 
-crossings: logic cosim
+crossings: logic cosim layout
 	signoff sim benches/crossings.toml gain stab settle startup wake power pdcurrent \
 	    --corner $(CROSSINGS) -j 3 --out build/crossings/blocks
 	signoff sim benches/crossings.toml density --corner $(CROSSINGS) --at temp=0,35,70 -j 3 \

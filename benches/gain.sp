@@ -19,7 +19,7 @@ rclk clks clk 1k
 * az and oe open, so vg is driven straight from the source
 vg vg 0 0.9
 xint vdd vdd 0 vg vo vm az azb oe oeb ut_integrator
-xcmp vdd 0 vo vm clk q qb ut_comparator
+xcmp vdd 0 vo vm clk 0 q qb ut_comparator
 
 .control
 set num_threads=1

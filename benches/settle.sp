@@ -22,7 +22,7 @@ xpwr vdd 0 pd vdda_fe vdda_int ut_pwrsw
 xfe vdda_fe 0 vbe1 vbe8 ut_frontend
 xsmp vdd 0 clk pd rst bs bsb vbe1 vbe8 vg az azb oe oeb cclk ut_sampler
 xint vdda_int vdd 0 vg vo vm az azb oe oeb ut_integrator
-xcmp vdd 0 vo vm cclk q qb ut_comparator
+xcmp vdd 0 vo vm cclk pd q qb ut_comparator
 
 * WIRE LOADS
 cw_vbe1 vbe1 0 20f

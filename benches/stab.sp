@@ -25,7 +25,7 @@ xbsb bs 0 0 vdd vdd bsb sky130_fd_sc_hd__inv_1
 * and opens at every frequency of interest.
 xpwr vdd 0 pd vdda_fe vdda_int ut_pwrsw
 xamp vdda_int vdd 0 vg vo vm lo hi lo hi ut_integrator
-xcmp vdd 0 vo vm cclk q qb ut_comparator
+xcmp vdd 0 vo vm cclk pd q qb ut_comparator
 lbias vo vg 1g
 cinj drive vg 1
 vtest drive 0 dc 0 ac 1

@@ -109,7 +109,7 @@ and the test or run that covers it now.
        (1140 accepted time points a cycle over 453 MOSFETs, reltol 1e-4, and the trtol of 1 that
        d_cosim brings), while CI has two hours for every bench.
      - serious
-     - ut_sampler rebuilt from hand-written gates (129 MOSFETs, no kit cells, so benches/kit_cells.sp
+     - ut_sampler rebuilt from hand-written gates (123 MOSFETs, no kit cells, so benches/kit_cells.sp
        went away), gear integration, and a 100 ns largest step that the circuit does not depend on.
        The conversion bench now runs whole in CI. The 400 points a cycle aimed at were not reached
        (design notes, "Time points a cycle").

@@ -7,7 +7,7 @@ xpwr vdd vss pd vdda_fe vdda_int ut_pwrsw
 xfe vdda_fe vss vbe1 vbe8 ut_frontend
 xsmp vdd vss clk pd rst bs bsb vbe1 vbe8 vg az azb oe oeb cclk ut_sampler
 xint vdda_int vdd vss vg vo vm az azb oe oeb ut_integrator
-xcmp vdd vss vo vm cclk bs bsb ut_comparator
+xcmp vdd vss vo vm cclk pd bs bsb ut_comparator
 
 * WIRE LOADS
 * estimates for routes between blocks, about 0.1 fF/um on metal 2 and 3

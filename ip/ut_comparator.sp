@@ -1,6 +1,6 @@
-* ut_comparator: StrongARM latch with NMOS input pair and NAND set-reset latch
+* ut_comparator: StrongARM latch with NMOS input pair and NOR set-reset latch
 
-.subckt ut_comparator vdd vss inp inn clk q qb
+.subckt ut_comparator vdd vss inp inn clk pd q qb
 
 * TAIL AND INPUT PAIR
 * input pair of 0.6 um2 for about 6 mV of offset sigma, small enough to keep the kickback
@@ -30,9 +30,12 @@ xmp12 setb outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 xmn12 setb outp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * SET-RESET LATCH
-* NOR pair: seta rises when inp is above inn and sets q
-xmp13 n13 setb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xmp14 q qb n13 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+* NOR pair: seta rises when inp is above inn and sets q. pd clears q in sleep, where the clock
+* is stopped: left to itself the symmetric latch sat at mid-supply and drew 45 uA (design notes).
+xmp13 n13 setb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xmp13b n13b pd n13 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xmp14 q qb n13b vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xmn15b q pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmn15 q setb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmn16 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmp17 n17 seta vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1

@@ -11,8 +11,9 @@ The integrator amplifier is a cascoded CMOS inverter that biases itself through 
 with offset-compensated switching. It needs no bias reference and no start-up loop, so the
 modulator is ready well within a microsecond of en.
 
-The circuit is hand-written SPICE on the kit's devices. The control logic is synthesisable
-SystemVerilog, mapped to sky130_fd_sc_hd by Yosys.
+The circuit is hand-written SPICE on the kit's devices, and the integrator core is drawn in Magic
+from the kit's device generators. The control logic is synthesisable SystemVerilog, mapped to
+sky130_fd_sc_hd by Yosys.
 
 ## Block diagram
 
@@ -80,12 +81,13 @@ The crossed corners (fast and hot at the low supply, passives against transistor
 
 | File | Contents |
 |---|---|
-| ip/ut_frontend.sp | pnp_05v5 pair of one and eight instances, each fed by about 520 kohm of res_xhigh_po |
-| ip/ut_sampler.sp | ordered switch sequence for each clk edge, bs and rst latches, Cdv (10 units) and Cv (1 unit) of cap_mim_m3_1 |
+| ip/ut_frontend.sp | pnp_05v5 pair of one and eight instances, each fed by one 520 kohm strip of res_xhigh_po |
+| ip/ut_sampler.sp | hand-written gates: a four-phase ring with a ramp-timed comparator window, the comparator's clock pulse, static bs and reset latches, bottom-plate switches, Cdv (10 units) and Cv (1 unit) of cap_mim_m3_1 |
 | ip/ut_integrator.sp | self-biased cascoded inverter in LVT devices, 1/8 replica for vm, cascode bias, Cint of 11 units, S_az and S_o |
+| layout/ut_integrator.tcl | the integrator core drawn from the kit's device generators (`make layout`, doc/ut_integrator_layout.png) |
 | ip/ut_comparator.sp | StrongARM with an NMOS pair, isolating inverters and a NOR latch |
 | ip/ut_pwrsw.sp | pfet_01v8_hvt headers to the two switched rails, with NMOS clamps |
-| ip/ulutherm_afe.sp | the five blocks wired, with estimated wire loads |
+| ip/ulutherm_afe.sp | the five blocks wired, with estimated wire loads on the undrawn blocks |
 | ip/ulutherm.sp | the analog front end and the synthesised ut_ctrl as kit cells |
 | rtl/ut_ctrl.sv | pd gate, kit clock gate, reset synchroniser, sequencer, cycle and ones counters |
 
@@ -106,14 +108,14 @@ The crossed corners (fast and hot at the low supply, passives against transistor
 ## Set-up and use
 
 The project needs the tools of the machine image: ngspice 45 with d_cosim, Icarus Verilog 13,
-Yosys, Python 3 with pip, GNU make, the sky130A kit under PDK_ROOT (default /opt/pdk), and
+Yosys, Magic, Python 3 with pip, GNU make, the sky130A kit under PDK_ROOT (default /opt/pdk), and
 `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
-Two commands do all the set-up on a fresh machine. The first builds the logic and runs one whole
-1024-cycle conversion on transistors, logic in d_cosim, at the typical corner and the temperature
-given (27 C by default). It prints the code, mu and the time the run took, which is hours on
-one core (design notes, "The conversion run does not fit in CI").
+Two commands do all the set-up on a fresh machine. The first builds the logic and the drawn
+integrator core and runs one whole 1024-cycle conversion on transistors, logic in d_cosim, at the
+typical corner and the temperature given (27 C by default). It prints the code, mu and the time
+the run took.
 
     make convert TEMP=27
 
@@ -123,11 +125,9 @@ scripts' pytest cases and the logic testbench on the RTL and on the synthesised 
     make test
 
 `bash .ci/run` is what CI runs: it builds everything from source, runs `make test`, then
-`signoff run` on each configuration in signoff/, and prints signoff/pending. It took 79 minutes on
-eight cores on 2026-12-25, far over its aim of 30 minutes: the wake, density and power benches run
-the whole circuit for 27 to 34 minutes each there, and the convert bench is stopped at its
-40-minute time-out. `make crossings` runs the shortest benches at crossed corners outside CI; its
-results are in "Crossed corners" in doc/.
+`signoff run` on each configuration in signoff/ (ulutherm.toml for the whole IP, ut_integrator.toml
+for the drawn core alone), and prints signoff/pending. `make crossings` runs every transistor bench
+at the crossed corners outside CI; its results are in "Crossed corners" in doc/.
 
 ## Documents
 

@@ -277,17 +277,45 @@ Each entry is a design failure met on the way, with its cause and the fix now in
   latch whose input already held the next decision, and the window ended on a slow
   res_xhigh_po ramp that the solver reached with a large step. Any upset of that latch went
   straight into Cint.
-- Fix: ut_sampler is now hand-written (129 MOSFETs). The plates cannot leave their phi2 sources
+- Fix: ut_sampler is now hand-written (123 MOSFETs). The plates cannot leave their phi2 sources
   while S_o is closed, because their switches' channel charge would then go into Cint, a
   different amount for each decision. So bs is held through phi2 and the window by a static
-  latch whose hold loop is always driven, and which opens only once both phi2 plate switches are
-  off. The four phases form one interlocked ring: when clk falls the plates leave phi1 while S_az
-  still holds vg, then S_az opens, S_o closes and the plates move. The window is a 0.42/8 um NMOS
-  discharging seven MIM units, which tracks the amplifier's speed and needs no res_xhigh_po.
-- Settle bench packets (`signoff sim signoff/ulutherm.toml settle`, schematic): +50.5 and
-  -68.9 mV at tt, against +51.0 and -69.3 mV for 10/11 of dVBE and 1/11 of VBE from the same
-  run's front end; +45.7/-72.6 mV at ss_cold and +58.6/-62.6 mV at ff_hot. The window (clk rising
-  to oe falling) is 66 ns at tt, 104 ns at ss_cold and 49 ns at ff_hot.
+  latch whose hold loop is always driven, opened only in phi1. The four phases form one ring of
+  interlocked gates: when clk falls the plates leave phi1 while S_az still holds vg, then S_az
+  opens, S_o closes and the plates move. The window is a 0.42/4 um PMOS charging six MIM units,
+  which tracks the amplifier's speed and needs no res_xhigh_po. The comparator is clocked by a
+  short pulse from the rising clk edge (next entries).
+- Settle bench packets (`signoff sim signoff/ulutherm.toml settle`): on the schematic core with the
+  first hand-written sampler, +50.5 and -68.9 mV at tt against +51.0 and -69.3 mV for 10/11 of
+  dVBE and 1/11 of VBE from the same run's front end. On the extracted core both packets read
+  about 5 % smaller, because Magic adds 2.6 fF between the plates of each MIM unit on top of the
+  kit's model, so Cint grows by about 29 fF; both packets scale alike, so mu does not move.
+
+## The comparator's latch flipped when the window ended
+
+- Seen: density at ss_cold read residue_top +133 mV at 35 C and residue_bottom -90 mV at 70 C,
+  each after a decision against the sign of the state (+37 and +85 mV judged low, -32 mV judged
+  high). The runs were repeatable.
+- Cause: the comparator was clocked through the window and reset when the window ended, in the
+  same step as S_o opened, S_az closed and the bs latch opened. The solver took that self-timed
+  event with a step of about 1 ns, and in that one step cclk fell, the StrongARM precharged and
+  the NOR latch settled in its other state. Two earlier variants failed the same way: the reset
+  overlapping the jump of vo as S_az closed made the StrongARM decide again, and the bs latch's
+  hold loop, fed straight from q, pulled q down through the input gate as it opened.
+- Fix: cclk is a pulse of 9 to 28 ns from the rising clk edge, where the solver's steps are
+  small, so at the end of the window only the ring switches and the bs latch samples a quiet q.
+  An inverter isolates q from the bs latch, and q and qb carry 35 fF each. Over 128 cycles at
+  ss_cold and 35 and 70 C every decision then agreed with the sign of the state.
+
+## The plates floated through sleep and kicked vg at wake
+
+- Seen: the wake bench failed its own check: vo stayed 486 ns outside 1 mV after the first
+  window, and vg dipped to 0.35 V.
+- Cause: a sampler that held the plates in phi1 only through the ring let them float through
+  sleep and the phi2 half of each reset cycle. At wake they followed vg up by about 0.9 V, and
+  met vbe1 and vss again only at the first phi1.
+- Fix: reset and sleep hold the plates in phi1 (ph1 = ph1c or rstl), as the first cut did. Wake
+  at tt then read 0.253 us.
 
 ## Trapezoidal integration flipped the StrongARM at ff_hot
 
@@ -320,22 +348,27 @@ Each entry is a design failure met on the way, with its cause and the fix now in
 
 ## Time points a cycle
 
-The whole circuit's cost is set by its time points a clock cycle and its device count. Figures are
-accepted points between 10 and 138 us of the density deck at tt and 27 C, one ngspice thread,
-read from the raw file; CPU times are ngspice's rusage on a machine shared with other runs.
+The whole circuit's cost is set by its time points a clock cycle and its device count. Figures
+are accepted points between 10 and 138 us of the density deck at tt and 27 C, one ngspice thread,
+counted in the raw file. CPU times are ngspice's rusage on a machine shared with other runs, so
+they read high.
 
-| Sampler | Integration, largest step | Points a cycle | MOSFETs in the deck |
+| Sampler | Integration, largest step | Points a cycle | CPU for the 140 us |
 |---|---|---|---|
-| kit cells | trapezoidal, 2 ns | 1140 | 453 |
-| hand-written | gear, 20 ns | 604 | 187 |
-| hand-written | gear, 100 ns (the bench) | 583 | 187 |
-| hand-written | gear, 500 ns | 582 | 187 |
+| kit cells, first cut | trapezoidal, 2 ns | 1140 | about 490 s (3.5 s a cycle) |
+| hand-written, first version | gear, 20 ns | 604 | |
+| hand-written, first version | gear, 100 ns | 583 | |
+| hand-written, as built | gear, 100 ns (the bench) | 658 | 244 s |
+| hand-written, as built | gear, 500 ns | 658 | 247 s |
 
-The runs at 100 and 500 ns (and at 20 and 100 ns) gave the same 128 decisions and states within
-1 uV (0.96 uV and 1.4 uV), density_err 0.00237 in each. About 210 points fall in the 2 ns after
-clk falls, 130 after clk rises and 170 at the end of the comparator window, each cascade being
-some 15 gate transitions of about 10 points. The aim of 400 points a cycle would need fewer
-gates in series at each edge.
+The last two runs (`signoff sim` of copies of the density bench that differ only in the tran
+line, 2026-12-26) gave the same 128 decisions and states within 0.6 uV, and density_err 0.00238
+each; the first version's runs at 20 and 100 ns and at 100 and 500 ns agreed within 1.4 uV. The
+points fall in three cascades: about 180 in the 2 ns after clk falls, 130 after clk rises and
+170 where the window ends, each some 15 gate transitions of about ten points. The comparator's
+clock pulse and the plates' reset gates, added after the first version, cost the last 75. The aim
+of 400 points a cycle and a conversion in 10 minutes is not reached: the conversion at 658 points
+a cycle takes about half an hour of CPU on a loaded core.
 
 ## The wake figure was the blanking window
 
