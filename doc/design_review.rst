@@ -132,7 +132,11 @@ and the test or run that covers it now.
        every sample within 300 ns of a rising edge was left out, with rst from a source and vm
        not timed.
      - moderate
-     - See the wake bench and tools/measure_wake.py.
+     - ut_ctrl (kit cells) drives rst. vo and vm are timed from en to the last quiet sample before
+       ut_ctrl releases rst, en comes 5 ns after a falling clk edge so that the first 500 ns are
+       seen, and only 150 ns after each cclk edge is blanked; the script prints the longest kick
+       (kick_ns) and fails the run if it outlasts the blanking. A settling that ends inside a
+       blanked window reads as that window's end.
      - wake bench at every corner; the measurement's tests, with settling that ends inside a
        blanked window.
    * - 16
@@ -147,7 +151,9 @@ and the test or run that covers it now.
      - The stability bench grounded the sampling capacitors' bottom plates, which in phi2 sit
        behind their switches and the front-end nodes.
      - moderate
-     - See the stab bench.
+     - The loop is loaded by ut_pwrsw, ut_frontend and ut_sampler held in phi2 for bs = 0 and
+       bs = 1; pm_deg is the worse. With bs = 1 Cdv floats, the feedback factor nears 0.9 and the
+       margin is the lower one.
      - stab bench at every corner.
    * - 18
      - The integrator's switches were nfet_01v8_lvt at L of 0.15 um, below the 0.35 um that the

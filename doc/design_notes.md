@@ -335,6 +335,21 @@ Each entry is a design failure met on the way, with its cause and the fix now in
 - Cause: not traced further than the device. The same deck ran with L = 8 um.
 - Fix: L = 8 um and seven MIM units in place of 20 um and three.
 
+## Sleep current read 49.7 uA: the latches sat at mid-supply
+
+- Seen: the first CI run of the hand-written sampler read pd_na 49708 at tt and 175189 at ff_hot.
+  Split by supply at tt, the sampler drew 22.4 uA, the comparator 23.0 uA and the logic 4.3 uA,
+  with bs and bsb both at 0.887 V.
+- Cause: the operating point found the comparator's NOR latch at its symmetric, metastable point,
+  and with the clock stopped in sleep nothing moved it off: its loads had become mirror images
+  (an inverter on each of q and qb, 35 fF on each), so the simulation never broke the tie. Its two
+  outputs, and every gate they drive, conducted from rail to rail. The bs latch's loop had the
+  same exposure.
+- Fix: pd clears q (a third input on q's NOR), and bsl is a NOR of the latch node and pd, so both
+  latches hold a defined state through sleep. pd_na then read 19.4 at tt and 272 at ff_hot
+  (`signoff sim signoff/ulutherm.toml pdcurrent`, extracted core); at ff_hot the sampler's 123
+  standard-threshold MOSFETs leak 204 nA, the comparator 42 nA and the logic 26 nA.
+
 ## The whole circuit needs reltol 1e-4 and trtol 1
 
 - Seen: 30 us of the density deck at tt and ff_hot with gear gave wrong decisions and states of up
