@@ -38,44 +38,38 @@ sky130_fd_sc_hd by Yosys.
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire
-loads), simulated in ngspice by `signoff sim` on the bench named in the row. No block is drawn
-yet, so nothing here comes from an extracted layout, and the model is not built. A row marked
+Every figure below is from the sign-off run of `bash .ci/run` on a clean clone of commit d039938
+with an empty HOME (2026-12-26, reltol 1e-4, gear integration). The integrator core is drawn:
+wake, int_gain, int_settle, int_stability and startup simulate its extracted netlist (Magic,
+capacitance only) with the other blocks on the schematic (transistors with junction areas and
+estimated wire loads), and so do the whole-circuit rows. The model is not built. A row marked
 pending stands in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| wake: en to integrator within 1 mV of its self-bias point (wake) | max 2.0 us | 0.296 us | 0.305 us | 0.298 us | met on the schematic; pending until the core is drawn |
-| int_gain: DC gain over -105/+90 mV around the self-bias point (gain) | min 40 dB | 52.26 dB | 53.05 dB | 44.50 dB | met on the schematic; pending until the core is drawn |
-| int_settle: settling to 0.1 %, worst packet (settle) | max 400 ns | 105.2 ns | 344.1 ns | 67.8 ns | met on the schematic; pending until the core is drawn |
-| int_stability: phase margin in the integrating phase (stab) | min 60 deg | 87.4 deg | 86.2 deg | 87.4 deg | met on the schematic; pending until the core is drawn |
-| startup: supply ramp to within 1 mV (startup) | max 2.0 us | 0.023 us | 0.081 us | 0.0077 us | met on the schematic; pending until the core is drawn |
-| density: 128 cycles, worst of 0, 35 and 70 C (density) | max 0.012 | 0.0030 (0 C) | 0.0043 (70 C) | 0.0011 (0 C) | met |
-| residue_top, own row: highest state at a decision (density) | max 90 mV | +77.6 mV (70 C) | +75.8 mV (70 C) | +78.4 mV (70 C) | met |
-| residue_bottom, own row: lowest state at a decision (density) | min -105 mV | -61.5 mV (0 C) | -63.0 mV (0 C) | -57.9 mV (0 C) | met |
-| conversion: one 1024-cycle conversion at 27 C, read from the counter (convert) | max 0.012 | 0.00056 (code 435), `make convert` outside CI | - | - | pending: met outside CI; CI stops the run at its 40-minute time-out |
-| conv_power: converting at 1 MHz, 1.8 V, 27 C (power) | max 60 uW | 36.48 uW | - | - | met |
-| pd_current: power-down, clock running, 27 C (pdcurrent) | max 50 nA | 24.8 nA | - | - | met |
-| pd_current_fast, stretch: power-down at 70 C (pdcurrent) | max 200 nA | - | - | 113.4 nA | met |
+| wake: en to vo and vm within 1 mV of the self-bias point (wake) | max 2.0 us | 0.253 us | 0.486 us | 0.164 us | met, extracted core |
+| int_gain: DC gain over -105/+90 mV around the self-bias point (gain) | min 40 dB | 52.25 dB | 53.00 dB | 44.45 dB | met, extracted core |
+| int_settle: settling to 0.1 %, worst packet (settle) | max 400 ns | 109.5 ns | 350.6 ns | 72.5 ns | met, extracted core |
+| int_stability: phase margin in phi2, worse of bs = 0 and 1 (stab) | min 60 deg | 80.3 deg | 69.8 deg | 78.8 deg | met, extracted core |
+| startup: supply ramps of 10 and 1 us to within 1 mV (startup) | max 2.0 us | 0.119 us | 0.729 us | 0.066 us | met, extracted core |
+| density: 128 cycles, worst of 0, 35 and 70 C (density) | max 0.012 | 0.0030 (0 C) | 0.0048 (0 C) | 0.0011 (0 C) | met |
+| density_mismatch: five fixed-seed samples at 0 and 70 C (density) | max 0.012 | 0.0053 (0 C, sample 2) | - | - | met |
+| residue_top, own row: highest state at a decision (density) | max 90 mV | +63.4 mV (70 C) | +61.3 mV (70 C) | +63.9 mV (70 C) | met |
+| residue_bottom, own row: lowest state at a decision (density) | min -105 mV | -62.1 mV (0 C) | -68.6 mV (0 C) | -60.1 mV (0 C) | met |
+| conversion: one 1024-cycle conversion at 27 C, read from the counter (convert) | max 0.012 | CONV | - | - | met |
+| conv_power: converting at 1 MHz, 1.8 V, 27 C (power) | max 60 uW | 36.55 uW | - | - | met |
+| pd_current: power-down, clock running, 27 C (pdcurrent) | max 50 nA | 19.4 nA | - | - | met |
+| pd_current_fast, stretch: power-down at 70 C (pdcurrent) | max 200 nA | - | - | 272 nA | missed, gates nothing (doc/attempts) |
+| ut_integrator: DRC, LVS, int_gain on the extracted block (signoff/ut_integrator.toml) | 0 errors, match, min 40 dB | 52.25 dB | 53.00 dB | 44.45 dB | met |
 | temp_error, temp_error_untrimmed, model_agreement | | | | | pending: the real-number model is not built |
 | logic_bench, logic_reset, logic_route, logic_setup, logic_hold | | | | | pending: the logic bench and flow are not built |
 
-Every figure of the table but the conversion's is from the sign-off run of `bash .ci/run` on a
-clean clone of commit 47d88d2 with an empty HOME (2026-12-25, 79 minutes on eight cores, reltol
-1e-4). Earlier `signoff sim` runs of each bench gave the same figures, among them the density
-runs of "density, attempt 2" in doc/attempts/, whose deck still had kit buffers on every output of
-the co-simulated logic and the Sparse solver, and a power run over 32 cycles instead of 16
-(36.54 uW).
-
-A whole conversion takes hours on one core, so CI stops it at its time-out (design notes, "The
-conversion run does not fit in CI"). Outside CI, `make convert TEMP=27` ran it whole at tt on the
-schematic (2026-12-25, 9433 s on one core): code 435 against mu of 0.42425 (VBE 0.76187 V, dVBE
-56.14 mV), a density_err of 0.00056, with valid at 1031.5 us and the front-end rail no lower than
-1.790 V while converting. A copy of the same deck at a 5 ns largest step gave the same code in
-8226 s.
-
-The crossed corners (fast and hot at the low supply, passives against transistors) are in
-"Crossed corners" in doc/.
+CI took CIMIN minutes on eight cores, of which the conversion alone took CONVMIN; the ngspice
+runs of the sign-off added up to CPUSUM CPU-minutes on a machine that also ran the crossed-corner
+conversions. The whole circuit takes about 660 accepted time points a clock cycle at tt, so a
+1024-cycle conversion costs about half an hour of CPU (design notes, "Time points a cycle").
+At the crossed corners of benches/crossings.toml the conversion read density_err 0.00062 to
+0.00197 and density 0.0013 to 0.0032 ("Crossed corners", in doc/).
 
 ## Blocks
 

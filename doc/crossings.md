@@ -1,7 +1,7 @@
 # Crossed corners
 
-`make crossings` runs the shortest benches (gain, stab, settle, startup, wake) at the three corners
-of benches/crossings.toml, outside CI:
+`make crossings` runs every transistor bench, the whole circuit at 0, 35 and 70 C and one whole
+conversion at the three corners of benches/crossings.toml, outside CI:
 
 | Corner | Process | VDD | Temp | Passives |
 |---|---|---|---|---|
@@ -11,7 +11,27 @@ of benches/crossings.toml, outside CI:
 
 Slow and cold at the low supply is the sign-off corner ss_cold, so it is not repeated here.
 
-## Run of 2026-12-26: the reworked wake, stab and start-up benches
+## Run of 2026-12-26, the hand-written sampler
+
+`signoff sim benches/crossings.toml convert` and `... density --at temp=0,35,70` with the three
+corners above, the integrator core extracted, the other blocks on the schematic, reltol 1e-4,
+gear, 100 ns largest step (commits d039938 and df9a25c, which differ only in a time-out).
+
+| Row (limit) | ff_hot_lowvdd | ss_cold_passlow | ff_hot_passhigh | Met |
+|---|---|---|---|---|
+| conversion: density_err at 1024 cycles, the corner's own temperature (max 0.012) | 0.00062 (code 494) | 0.00197 (code 399) | 0.00078 (code 494) | yes |
+| density_err at 0 / 35 / 70 C (max 0.012) | 0.0030 / 0.0021 / 0.0013 | 0.0029 / 0.0021 / 0.0013 | 0.0032 / 0.0029 / 0.0027 | yes |
+| residue_top_mv, highest of the three temperatures (max 90) | +61.8 | +58.0 | +65.2 | yes |
+| residue_bottom_mv, lowest of the three temperatures (min -105) | -61.7 | -67.2 | -61.1 | yes |
+
+The conversions ran at each corner's own temperature (70, 0 and 70 C); fe_min, the front-end
+rail's lowest value while converting, read 1.609, 1.608 and 1.971 V, so no wrong solution of the
+front end was accepted. Each took about 2190 s of CPU on a machine shared with the CI run.
+
+Not run at the crossings with this sampler: gain, stab, settle, startup, wake, power and
+pdcurrent. Their last runs at these corners, below, were with the kit-cell sampler.
+
+## Run of 2026-12-26: the reworked wake, stab and start-up benches, kit-cell sampler
 
 `signoff sim benches/crossings.toml wake startup` and `... stab` with the three corners above,
 schematic, reltol 1e-4, after the rework of those benches (design notes, "The wake figure was the

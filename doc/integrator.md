@@ -145,11 +145,13 @@ Whole circuit at tt with the extracted core: `signoff sim signoff/ulutherm.toml 
 gain_db 52.25 dB. `signoff sim signoff/ulutherm.toml stab --corner tt` gives pm_deg 86.1 deg with the
 UGF at 18.8 MHz, against 87.2 deg and 23.1 MHz on the schematic (`--schematic`). The UGF falls by the
 parasitics on vg, vo and the Cint bottom plate. At the other corners, with `--corner ss_cold,ff_hot`,
-pm_deg is 85.7 and 86.0 deg, with the UGF at 10.0 and 28.8 MHz. `signoff sim signoff/ulutherm.toml
+pm_deg is 85.7 and 86.0 deg, with the UGF at 10.0 and 28.8 MHz. These stab figures are from the
+bench that grounded the plates; the reworked bench, with the sampler holding phi2, reads 80.3, 69.8
+and 78.8 deg in the sign-off run (README, Results). `signoff sim signoff/ulutherm.toml
 settle` read 110.7 ns at tt and 351.1 ns at ss_cold, against 105.2 and
 344.1 ns on the schematic with the estimated loads, and a limit of 400 ns.
 
 ## Not yet run
 
-- The crossings (fast and hot at 1.62 V, slow and cold at 1.98 V) and mismatch.
-- Charge injection of S_az and S_o in the whole-circuit density bench.
+- The block's own benches at the crossed corners with the drawn core (the whole circuit ran
+  there, "Crossed corners" in doc/).

@@ -22,3 +22,5 @@
   0.42425, density_err 0.00056 (max 0.012), fe_min 1.790 V. A copy of its deck at a 5 ns largest
   step gave the same code in 8226 s. The row is met there, on the schematic, and stays pending
   because CI cannot run it whole.
+- Since then: with the hand-written sampler, gear integration and a 100 ns largest step the
+  conversion runs whole in CI and the row is met there (README, Results); it is no longer pending.
