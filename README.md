@@ -56,7 +56,7 @@ pending stands in signoff/pending.
 | density_mismatch: five fixed-seed samples at 0 and 70 C (density) | max 0.012 | 0.0053 (0 C, sample 2) | - | - | met |
 | residue_top, own row: highest state at a decision (density) | max 90 mV | +63.4 mV (70 C) | +61.3 mV (70 C) | +63.9 mV (70 C) | met |
 | residue_bottom, own row: lowest state at a decision (density) | min -105 mV | -62.1 mV (0 C) | -68.6 mV (0 C) | -60.1 mV (0 C) | met |
-| conversion: one 1024-cycle conversion at 27 C, read from the counter (convert) | max 0.012 | CONV | - | - | met |
+| conversion: one 1024-cycle conversion at 27 C, read from the counter (convert) | max 0.012 | 0.00055 (code 435) | - | - | met |
 | conv_power: converting at 1 MHz, 1.8 V, 27 C (power) | max 60 uW | 36.55 uW | - | - | met |
 | pd_current: power-down, clock running, 27 C (pdcurrent) | max 50 nA | 19.4 nA | - | - | met |
 | pd_current_fast, stretch: power-down at 70 C (pdcurrent) | max 200 nA | - | - | 272 nA | missed, gates nothing (doc/attempts) |
@@ -64,9 +64,12 @@ pending stands in signoff/pending.
 | temp_error, temp_error_untrimmed, model_agreement | | | | | pending: the real-number model is not built |
 | logic_bench, logic_reset, logic_route, logic_setup, logic_hold | | | | | pending: the logic bench and flow are not built |
 
-CI took CIMIN minutes on eight cores, of which the conversion alone took CONVMIN; the ngspice
-runs of the sign-off added up to CPUSUM CPU-minutes on a machine that also ran the crossed-corner
-conversions. The whole circuit takes about 660 accepted time points a clock cycle at tt, so a
+That CI run took 45 minutes on eight cores, on a machine that also ran the crossed-corner runs, and
+its verdict was SIGNOFF FAIL for one reason only: signoff/pending still held a row for the stretch
+row temp_error_untrimmed, under which nothing fails. That row now stands under a key of its own,
+and CI has not been rerun since. The conversion alone took 1655 s of ngspice analysis and the 19
+density runs 5 to 6 minutes each, about 120 CPU-minutes together, over the aim of 100 for the
+whole sign-off. The whole circuit takes about 660 accepted time points a clock cycle at tt, so a
 1024-cycle conversion costs about half an hour of CPU (design notes, "Time points a cycle").
 At the crossed corners of benches/crossings.toml the conversion read density_err 0.00062 to
 0.00197 and density 0.0013 to 0.0032 ("Crossed corners", in doc/).

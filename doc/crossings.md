@@ -13,8 +13,9 @@ Slow and cold at the low supply is the sign-off corner ss_cold, so it is not rep
 
 ## Run of 2026-12-26, the hand-written sampler
 
-`signoff sim benches/crossings.toml convert` and `... density --at temp=0,35,70` with the three
-corners above, the integrator core extracted, the other blocks on the schematic, reltol 1e-4,
+`make crossings` without the stab and power benches, that is `signoff sim benches/crossings.toml`
+of convert, of density at 0, 35 and 70 C, and of gain, settle, startup, wake and pdcurrent, with
+the three corners above, the integrator core extracted, the other blocks on the schematic, reltol 1e-4,
 gear, 100 ns largest step (commits d039938 and df9a25c, which differ only in a time-out).
 
 | Row (limit) | ff_hot_lowvdd | ss_cold_passlow | ff_hot_passhigh | Met |
@@ -23,13 +24,24 @@ gear, 100 ns largest step (commits d039938 and df9a25c, which differ only in a t
 | density_err at 0 / 35 / 70 C (max 0.012) | 0.0030 / 0.0021 / 0.0013 | 0.0029 / 0.0021 / 0.0013 | 0.0032 / 0.0029 / 0.0027 | yes |
 | residue_top_mv, highest of the three temperatures (max 90) | +61.8 | +58.0 | +65.2 | yes |
 | residue_bottom_mv, lowest of the three temperatures (min -105) | -61.7 | -67.2 | -61.1 | yes |
+| wake_us (max 2) | 0.238 | 0.385 | 0.208 | yes |
+| gain_db (min 40) | 44.06 | 53.00 | 44.45 | yes |
+| settle_ns (max 400) | 104.1 | 251.0 | 106.3 | yes |
+| startup_us (max 2) | 0.104 | 0.242 | 0.093 | yes |
+| pd_na (stretch, max 200 at 70 C) | 147.0 | 14.6 | 272.2 | no at ff_hot_passhigh |
 
 The conversions ran at each corner's own temperature (70, 0 and 70 C); fe_min, the front-end
 rail's lowest value while converting, read 1.609, 1.608 and 1.971 V, so no wrong solution of the
 front end was accepted. Each took about 2190 s of CPU on a machine shared with the CI run.
 
-Not run at the crossings with this sampler: gain, stab, settle, startup, wake, power and
-pdcurrent. Their last runs at these corners, below, were with the kit-cell sampler.
+The packets on the settle bench read +53.7/-58.8, +43.9/-67.6 and +55.2/-60.2 mV, the comparator
+window (cclk to oe falling) 92.5, 125.6 and 71.6 ns, and the longest comparator kick on the wake
+bench 15.7, 21.0 and 10.9 ns against its 150 ns blanking. The sleep current at ff_hot_passhigh
+equals the ff_hot figure, because the passives carry no current in sleep; it misses the stretch
+row as at ff_hot (attempt record "pd_current_fast, attempt 1").
+
+Not run at the crossings with this sampler: stab and power, whose runs take 25 and 15 minutes a
+corner. Their last runs at these corners, below, were with the kit-cell sampler.
 
 ## Run of 2026-12-26: the reworked wake, stab and start-up benches, kit-cell sampler
 
