@@ -419,8 +419,10 @@ a cycle takes about half an hour of CPU on a loaded core.
   plus 65 ns, and longer than cclk's high time at ss_cold, so a decision that resolves late in it
   is covered too. At the crossed corners the longest kick was 107 ns, at ff_hot_passhigh, where
   the slow passives stretch cclk's high time ("Crossed corners", in doc/).
-- Result (blanking 150 ns): 0.214, 0.418 and 0.136 us at tt, ss_cold and ff_hot, set by vm each
-  time; vo settles within 29, 201 and 23 ns of en. Each run took 4 to 6 minutes on one core, with
+- Result (blanking 150 ns, kit-cell sampler): 0.214, 0.418 and 0.136 us at tt, ss_cold and
+  ff_hot, set by vm each time; vo settles within 29, 201 and 23 ns of en. With the hand-written
+  sampler, whose comparator clock is a short pulse, the kicks last 8 to 28 ns and wake reads
+  0.253, 0.486 and 0.164 us (sign-off run of d039938, extracted core). Each run took 4 to 6 minutes on one core, with
   another run beside it.
 
 ## The stability bench grounded the sampling capacitors
@@ -451,7 +453,10 @@ a cycle takes about half an hour of CPU on a loaded core.
   | ss_cold_passlow | 95.2 deg | 61.6 deg | 138 MHz | 52.6 dB |
   | ff_hot_passhigh | 109.5 deg | 80.5 deg | 207 MHz | 48.7 dB |
 
-  int_stability is met, but at ss_cold by only 1.3 deg. A run takes about 1.5 minutes.
+  int_stability is met, but at ss_cold by only 1.3 deg. A run takes about 1.5 minutes. With the
+  hand-written sampler and the extracted core the sign-off run of d039938 read 80.3, 69.8 and
+  78.8 deg, but its phasing transient for bs = 1 crawled at ss_cold, about 25 minutes, which was
+  not traced; the bench's time-out is 60 minutes.
 - The transient first ran with the current sources that load the forward output, and at ss_cold
   it crawled (over 12 minutes of CPU for 0.3 us). They are set to zero for the transient only.
 
@@ -471,7 +476,9 @@ a cycle takes about half an hour of CPU on a loaded core.
   | ss_cold | 0.081 us | 0.274 us |
   | ff_hot | 0.0077 us | 0.053 us |
 
-  vm sets every figure; vo is within 1 mV by the end of either ramp, or within 1 ns of it.
+  vm sets every figure; vo is within 1 mV by the end of either ramp, or within 1 ns of it. With
+  the hand-written sampler and the extracted core: 0.119, 0.729 and 0.066 us (sign-off run of
+  d039938).
 
 ## Power is averaged over 16 cycles in CI
 
