@@ -2,7 +2,7 @@
 
 .subckt ut_sampler vdd vss clk pd rst bs bsb vbe1 vbe8 vg az azb oe oeb cclk
 
-* Gates are drawn at the smallest size that drives their load (n 0.42/0.15, p 0.84/0.15), so each
+* Gates are sized at the smallest size that drives their load (n 0.42/0.15, p 0.84/0.15), so each
 * edge moves only a few femtofarads. Diffusions are 0.29 um long.
 
 * CLOCK GATE
@@ -17,7 +17,7 @@ xclkgbn2 clkgbn pdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 
 * COMPARATOR WINDOW
 * While clk is high a 0.42/4 um PMOS charges six MIM units, so late rises about 55 ns (ff_hot)
-* to 135 ns (ss_cold) after clk. S_o stays closed that long, so the amplifier absorbs the
+* to 165 ns (ss_cold) after clk. S_o stays closed that long, so the amplifier absorbs the
 * comparator's kickback. The delay tracks the amplifier's own speed, since both are set by the
 * same overdrive. The ramp is discharged within a few ns when clk falls.
 xrampp ramp clkgb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
