@@ -2,7 +2,7 @@
 
 .subckt ut_sampler vdd vss clk pd rst bs bsb vbe1 vbe8 vg az azb oe oeb cclk
 
-* Gates are sized at the smallest size that drives their load (n 0.42/0.15, p 0.84/0.15), so each
+* Gates take the smallest size that drives their load (n 0.42/0.15, p 0.84/0.15), so each
 * edge moves only a few femtofarads. Diffusions are 0.29 um long.
 
 * CLOCK GATE
