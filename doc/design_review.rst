@@ -5,8 +5,10 @@ The plan was reviewed before design by reviewers who had no part in it. They wor
 through the plan and its budgets by hand, and no circuit was simulated for the review. A second
 reading of the plan later added cases 9 to 12. Case 13 came later from the measured run times of
 the benches. Cases 14 to 18 come from a review of the first working circuit, which read its
-netlists, benches and wake measurement and ran the density deck under several simulator settings. Each row below gives the failing case, its severity, the fix or the reason for none,
-and the test or run that covers it now.
+netlists, benches and wake measurement and ran the density deck under several simulator settings.
+Cases 19 and 20 came from trials of looser simulator settings and from the stability bench's run
+time. Each row below gives the failing case, its severity, the fix or the reason for none, and the
+test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +164,20 @@ and the test or run that covers it now.
      - S_az and S_o at L = 0.35 um, the PMOS twice as wide as the NMOS so that their channel
        charges roughly cancel near the self-bias point.
      - LVS of the drawn core against ip/ut_integrator.sp (signoff/ut_integrator.toml).
+   * - 19
+     - The phase ring had a second static state. While clk was high, held = NOR(late, ph1c) let
+       the ring hold itself in phi1 with late still low, and under looser truncation limits one
+       4.6 ns time step at ss_cold landed there 13 ns before the window ended, taking a double
+       packet.
+     - moderate
+     - held masks its ph1c term with clkgb, so while clk is high it follows late alone and the
+       ring has one static state for each input. The truncation limits stay at the sign-off's.
+     - density bench at every corner (residue rows); the ring fix and the trial of looser limits
+       are in the design notes.
+   * - 20
+     - The stability bench's phasing transient took about 25 minutes at ss_cold, the longest
+       bench after the conversion, because its 1 F injection capacitor reached 1e13 S at the
+       clock edge's small steps and Newton failed to converge point after point.
+     - minor
+     - The transient runs with that capacitor at 1 pF; the AC copies keep 1 F.
+     - stab bench at every corner, each run under 1.5 minutes.

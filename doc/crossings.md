@@ -11,6 +11,39 @@ conversion at the three corners of benches/crossings.toml, outside CI:
 
 Slow and cold at the low supply is the sign-off corner ss_cold, so it is not repeated here.
 
+## Run of 2026-12-26, the ring fix and the stability bench's transient
+
+Every bench of `make crossings`, run as `signoff sim benches/crossings.toml` with the three corners
+above: gain, settle, startup, wake, pdcurrent, stab and power, density at 0, 35 and 70 C, and
+convert. The circuit is the hand-written sampler with held masked by clkgb (design notes, "The
+phase ring could hold itself in phi1 before the window ended") and the stab bench with its
+injection capacitor at 1 pF in the phasing transient. The integrator core is extracted, the other
+blocks are on the schematic, reltol 1e-4, gear, 100 ns largest step.
+
+| Row (limit) | ff_hot_lowvdd | ss_cold_passlow | ff_hot_passhigh | Met |
+|---|---|---|---|---|
+| conversion: density_err at 1024 cycles, the corner's own temperature (max 0.012) | 0.00062 (code 494) | 0.00197 (code 399) | 0.00020 (code 493) | yes |
+| density_err at 0 / 35 / 70 C (max 0.012) | 0.0030 / 0.0021 / 0.0013 | 0.0029 / 0.0021 / 0.0013 | 0.0032 / 0.0029 / 0.0027 | yes |
+| residue_top_mv, highest of the three temperatures (max 90) | +61.6 | +60.3 | +64.6 | yes |
+| residue_bottom_mv, lowest of the three temperatures (min -105) | -61.8 | -67.2 | -61.8 | yes |
+| wake_us (max 2) | 0.238 | 0.385 | 0.208 | yes |
+| gain_db (min 40) | 44.06 | 53.00 | 44.45 | yes |
+| settle_ns (max 400) | 104.1 | 251.0 | 106.3 | yes |
+| pm_deg (min 60), bs = 1 | 79.2 | 70.2 | 80.6 | yes |
+| startup_us (max 2) | 0.104 | 0.242 | 0.093 | yes |
+| conv_power_uw (stated at tt, 1.8 V and 27 C only, max 60) | 33.0 | 17.9 | 68.9 | not judged here |
+| pd_na (stretch, max 200 at 70 C) | 147.0 | 14.6 | 272.2 | no at ff_hot_passhigh |
+
+The conversions read fe_min 1.609, 1.608 and 1.971 V and took 1360 to 1410 s of CPU each, on a
+machine that ran seven other simulations. The power of 68.9 uW at ff_hot_passhigh is at 1.98 V
+and 70 C, where the conv_power row does not apply. For bs = 0 the phase margin was 110.7, 97.9
+and 108.6 deg. The block benches read as in the run below, because the ring's change does not
+reach them.
+
+signoff also ran mismatch samples of the density bench, which the crossings do not ask for; it
+was stopped after the first 14, all at ff_hot_lowvdd: density_err 0.00001 to 0.0062 and residues
+from -70.2 to +76.4 mV.
+
 ## Run of 2026-12-26, the hand-written sampler
 
 `make crossings` without the stab and power benches, that is `signoff sim benches/crossings.toml`
@@ -40,8 +73,8 @@ bench 15.7, 21.0 and 10.9 ns against its 150 ns blanking. The sleep current at f
 equals the ff_hot figure, because the passives carry no current in sleep; it misses the stretch
 row as at ff_hot (attempt record "pd_current_fast, attempt 1").
 
-Not run at the crossings with this sampler: stab and power, whose runs take 25 and 15 minutes a
-corner. Their last runs at these corners, below, were with the kit-cell sampler.
+Not run at the crossings in this run: stab and power, whose runs then took 25 and 15 minutes a
+corner. They ran with the ring fix (above).
 
 ## Run of 2026-12-26: the reworked wake, stab and start-up benches, kit-cell sampler
 

@@ -366,24 +366,59 @@ Each entry is a design failure met on the way, with its cause and the fix now in
 The whole circuit's cost is set by its time points a clock cycle and its device count. Figures
 are accepted points between 10 and 138 us of the density deck at tt and 27 C, one ngspice thread,
 counted in the raw file. CPU times are ngspice's rusage on a machine shared with other runs, so
-they read high.
+they read high and compare only within one batch.
 
 | Sampler | Integration, largest step | Points a cycle | CPU for the 140 us |
 |---|---|---|---|
 | kit cells, first cut | trapezoidal, 2 ns | 1140 | about 490 s (3.5 s a cycle) |
 | hand-written, first version | gear, 20 ns | 604 | |
 | hand-written, first version | gear, 100 ns | 583 | |
-| hand-written, as built | gear, 100 ns (the bench) | 658 | 244 s |
-| hand-written, as built | gear, 500 ns | 658 | 247 s |
+| hand-written, before the ring fix | gear, 100 ns (the bench) | 658 | 244 s |
+| hand-written, before the ring fix | gear, 500 ns | 658 | 247 s |
+| hand-written, as built | gear, 100 ns (the bench) | 666 | 215 s |
+| hand-written, as built | gear, 500 ns | 665 | 206 s |
 
 The last two runs (`signoff sim` of copies of the density bench that differ only in the tran
-line, 2026-12-26) gave the same 128 decisions and states within 0.6 uV, and density_err 0.00238
-each; the first version's runs at 20 and 100 ns and at 100 and 500 ns agreed within 1.4 uV. The
-points fall in three cascades: about 180 in the 2 ns after clk falls, 130 after clk rises and
-170 where the window ends, each some 15 gate transitions of about ten points. The comparator's
-clock pulse and the plates' reset gates, added after the first version, cost the last 75. The aim
-of 400 points a cycle and a conversion in 10 minutes is not reached: the conversion at 658 points
-a cycle takes about half an hour of CPU on a loaded core.
+line and print rusage, 2026-12-26) gave the same 128 decisions and states within 0.72 uV, and
+density_err 0.00238 each. The two before them, on the sampler before the fix of the next entry,
+agreed within 0.6 uV. The points fall in three cascades: about 220 in the 20 ns after clk rises
+(the clock buffers, the comparator's pulse and its reset), 160 where the window ends and 210 in
+the 10 ns after clk falls, each some 15 gate transitions of five to fifteen points. The aim of
+400 points a cycle and a conversion in 10 minutes is not reached. Three attempts were run:
+
+1. The hand-written sampler in place of the kit cells: 1140 to 658 points a cycle.
+2. Looser truncation limits. reltol also scales the truncation limit of every charge, so at
+   reltol 1e-4 the femtocoulomb gate charges are held ten times tighter than at ngspice's
+   defaults. chgtol 1e-13 with device bypass gave 274 points a cycle and 74 s against 190 s,
+   with the ones counts of the tight run at tt and ff_hot and packets within 15 uV. At
+   ss_cold and 0 C it gave three double packets (next entry), and with the ring fixed, chgtol
+   1e-13 alone flipped the bs latch in a 0.8 ns step with nothing driving it, at all three
+   corners (densities of 0.45 to 0.60 against mu of 0.39 to 0.48). chgtol 3e-14 with bypass
+   gave 408 points a cycle and the right ones count at ss_cold, in one run, with a factor of
+   three to a setting that fails.
+   Kept: none. A setting that lets a static latch change state without a cause cannot be
+   trusted at a corner it was not run at.
+3. The clock from an ideal source with 0.5 ns edges in place of the bench's two kit inverters,
+   with device bypass: 625 points a cycle and 144 s, the same 54 ones and packets within 6 uV
+   of the bench. Kept: none, because it leaves the aim far off and the bypass rests on four runs.
+
+Device bypass alone moved the packets by up to 30 uV and the states by 0.4 mV over 66 cycles
+against reltol 1e-5, which moves no figure, but it saved only 8 to 17 % of the CPU.
+
+## The phase ring could hold itself in phi1 before the window ended
+
+- Seen: in the trial of chgtol 1e-13 with device bypass (previous entry), 128 cycles of the
+  density deck at ss_cold and 0 C took three packets of -136 mV, twice the bs = 1 packet, and
+  residue_bottom read -129 mV. In one time step of 4.6 ns, 13 ns before late rose, oe fell and
+  az, ph1, ph1c and bsl rose together.
+- Cause: while clk was high, held = NOR(late, ph1c) closed a loop from azc through ph1c back to
+  azc, so with late still low the ring had a second static state, phi1. The step's Newton
+  solution found it.
+- Fix: held masks its ph1c term with clkgb (an AOI21 gate, two more MOSFETs). While clk is high
+  held follows late alone, and the ring has one static state for every value of clk, late and
+  rstl. When clk falls the term still keeps azc on until ph1c is off. At the sign-off settings
+  128 cycles then gave the ones counts of the old ring at tt, ss_cold and ff_hot (54, 50 and 62)
+  with packets within 25 uV of it.
 
 ## The wake figure was the blanking window
 
@@ -455,10 +490,16 @@ a cycle takes about half an hour of CPU on a loaded core.
 
   int_stability is met, but at ss_cold by only 1.3 deg. A run takes about 1.5 minutes. With the
   hand-written sampler and the extracted core the sign-off run of d039938 read 80.3, 69.8 and
-  78.8 deg, but its phasing transient for bs = 1 crawled at ss_cold, about 25 minutes, which was
-  not traced; the bench's time-out is 60 minutes.
+  78.8 deg.
 - The transient first ran with the current sources that load the forward output, and at ss_cold
   it crawled (over 12 minutes of CPU for 0.3 us). They are set to zero for the transient only.
+- With the hand-written sampler the phasing transient crawled again at ss_cold, about 25 minutes
+  a run. A copy that stopped at 0.5 us took 594 s of CPU for 17544 accepted points: 16900 of
+  them fell in the 2 ns after clk fell, at 41 Newton iterations a point. The 1 F injection
+  capacitor on vg had a conductance of C/h, up to 1e13 S at those steps, against microsiemens
+  in the sampler, and Newton could not meet its tolerances. The transient now runs with that
+  capacitor at 1 pF (the AC copies keep 1 F): 7 s for the same 0.5 us, and the whole bench
+  read 80.3, 69.8 and 78.8 deg at tt, ss_cold and ff_hot as before, each run under 1.5 minutes.
 
 ## Start-up was timed on a 10 us supply ramp
 
