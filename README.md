@@ -38,7 +38,7 @@ sky130_fd_sc_hd by Yosys.
 
 ## Results
 
-Every figure below is from the sign-off run of `bash .ci/run` on a clean clone of commit d039938
+Every figure below is from the sign-off run of `bash .ci/run` on a clean clone of commit fed7b4d
 with an empty HOME (2026-12-26, reltol 1e-4, gear integration). The integrator core is drawn:
 wake, int_gain, int_settle, int_stability and startup simulate its extracted netlist (Magic,
 capacitance only) with the other blocks on the schematic (transistors with junction areas and
@@ -49,30 +49,30 @@ pending stands in signoff/pending.
 |---|---|---|---|---|---|
 | wake: en to vo and vm within 1 mV of the self-bias point (wake) | max 2.0 us | 0.253 us | 0.486 us | 0.164 us | met, extracted core |
 | int_gain: DC gain over -105/+90 mV around the self-bias point (gain) | min 40 dB | 52.25 dB | 53.00 dB | 44.45 dB | met, extracted core |
-| int_settle: settling to 0.1 %, worst packet (settle) | max 400 ns | 109.5 ns | 350.6 ns | 72.5 ns | met, extracted core |
+| int_settle: settling to 0.1 %, worst packet (settle) | max 400 ns | 109.5 ns | 350.5 ns | 72.5 ns | met, extracted core |
 | int_stability: phase margin in phi2, worse of bs = 0 and 1 (stab) | min 60 deg | 80.3 deg | 69.8 deg | 78.8 deg | met, extracted core |
-| startup: supply ramps of 10 and 1 us to within 1 mV (startup) | max 2.0 us | 0.119 us | 0.729 us | 0.066 us | met, extracted core |
+| startup: supply ramps of 10 and 1 us to within 1 mV (startup) | max 2.0 us | 0.119 us | 0.733 us | 0.066 us | met, extracted core |
 | density: 128 cycles, worst of 0, 35 and 70 C (density) | max 0.012 | 0.0030 (0 C) | 0.0048 (0 C) | 0.0011 (0 C) | met |
-| density_mismatch: five fixed-seed samples at 0 and 70 C (density) | max 0.012 | 0.0053 (0 C, sample 2) | - | - | met |
-| residue_top, own row: highest state at a decision (density) | max 90 mV | +63.4 mV (70 C) | +61.3 mV (70 C) | +63.9 mV (70 C) | met |
-| residue_bottom, own row: lowest state at a decision (density) | min -105 mV | -62.1 mV (0 C) | -68.6 mV (0 C) | -60.1 mV (0 C) | met |
+| density_mismatch: five fixed-seed samples at 0 and 70 C (density) | max 0.012 | 0.0063 (70 C, sample 3) | - | - | met |
+| residue_top, own row: highest state at a decision (density) | max 90 mV | +63.2 mV (70 C) | +61.5 mV (70 C) | +63.6 mV (70 C) | met |
+| residue_bottom, own row: lowest state at a decision (density) | min -105 mV | -62.2 mV (0 C) | -68.6 mV (0 C) | -60.9 mV (0 C) | met |
 | conversion: one 1024-cycle conversion at 27 C, read from the counter (convert) | max 0.012 | 0.00055 (code 435) | - | - | met |
-| conv_power: converting at 1 MHz, 1.8 V, 27 C (power) | max 60 uW | 36.55 uW | - | - | met |
+| conv_power: converting at 1 MHz, 1.8 V, 27 C (power) | max 60 uW | 36.66 uW | - | - | met |
 | pd_current: power-down, clock running, 27 C (pdcurrent) | max 50 nA | 19.4 nA | - | - | met |
 | pd_current_fast, stretch: power-down at 70 C (pdcurrent) | max 200 nA | - | - | 272 nA | missed, gates nothing (doc/attempts) |
 | ut_integrator: DRC, LVS, int_gain on the extracted block (signoff/ut_integrator.toml) | 0 errors, match, min 40 dB | 52.25 dB | 53.00 dB | 44.45 dB | met |
 | temp_error, temp_error_untrimmed, model_agreement | | | | | pending: the real-number model is not built |
 | logic_bench, logic_reset, logic_route, logic_setup, logic_hold | | | | | pending: the logic bench and flow are not built |
 
-That CI run took 45 minutes on eight cores, on a machine that also ran the crossed-corner runs, and
-its verdict was SIGNOFF FAIL for one reason only: signoff/pending still held a row for the stretch
-row temp_error_untrimmed, under which nothing fails. That row now stands under a key of its own,
-and CI has not been rerun since. The conversion alone took 1655 s of ngspice analysis and the 19
-density runs 5 to 6 minutes each, about 120 CPU-minutes together, over the aim of 100 for the
-whole sign-off. The whole circuit takes about 660 accepted time points a clock cycle at tt, so a
-1024-cycle conversion costs about half an hour of CPU (design notes, "Time points a cycle").
-At the crossed corners of benches/crossings.toml the conversion read density_err 0.00062 to
-0.00197 and density 0.0013 to 0.0032 ("Crossed corners", in doc/).
+That CI run ended with SIGNOFF OPEN for ulutherm (only the pending model and logic rows fail) and
+SIGNOFF PASS for ut_integrator. It took 35 minutes on eight cores of an otherwise idle machine, and
+all of its processes together used 142 CPU-minutes. The 19 density runs and the conversion took 88
+of those in ngspice analysis, the conversion alone 1530 s. The conversion started eight minutes
+into the run and set its wall time. Both figures are over the aims of 30 minutes and 100
+CPU-minutes (pending row sim-speed). The whole circuit takes about 660 accepted time points a clock
+cycle at tt (design notes, "Time points a cycle"). At the crossed corners of benches/crossings.toml
+every row that applies there held except the stretch row pd_current_fast, and the conversion read
+density_err 0.00020 to 0.00197 ("Crossed corners", in doc/).
 
 ## Blocks
 
