@@ -403,13 +403,14 @@ the 10 ns after clk falls, each some 15 gate transitions of five to fifteen poin
    of the bench. Kept: none, because it leaves the aim far off and the bypass rests on four runs.
 
 Device bypass alone moved the packets by up to 30 uV and the states by 0.4 mV over 66 cycles
-against reltol 1e-5, which moves no figure, but it saved only 8 to 17 % of the CPU.
+against the sign-off settings, whose states agreed with a run at reltol 1e-5 within 2 uV over 31
+cycles. That moves no figure, but bypass saved only 8 to 17 % of the CPU.
 
 As built, `make convert` at tt and 27 C took 1515 s of ngspice analysis on an otherwise idle
 machine (code 435, density_err 0.00055), and 1530 s in the CI run of commit fed7b4d. Device
 evaluation is about 70 % of a run's CPU: the kit's nfet and pfet_01v8 carry a body resistor
 network and drain and source resistances, about five internal nodes each, so the density deck
-solves 1168 equations for about 200 MOSFETs.
+solves about 1170 equations for about 200 MOSFETs.
 
 ## The phase ring could hold itself in phi1 before the window ended
 
