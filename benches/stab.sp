@@ -79,9 +79,9 @@ cw_int vdda_int 0 20f
 set num_threads=1
 option noopiter
 * The load that the forward output draws is left out of the transient, where it only slows the
-* solver (to a crawl at ss_cold); the copies for the AC analysis have it. So is the 1 F injection
-* capacitor: at the clock edge's small time steps its conductance reached 1e13 S, and at ss_cold
-* Newton then took 40 iterations a point for 17000 points.
+* solver (to a crawl at ss_cold); the copies for the AC analysis have it. The 1 F injection
+* capacitor is 1 pF here, because at the clock edge's small time steps its conductance reached
+* 1e13 S and at ss_cold Newton took 40 iterations a point for 17000 points.
 alter fload gain = 0
 alter fback gain = 0
 alter cinj capacitance = 1e-12

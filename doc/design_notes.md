@@ -464,8 +464,8 @@ solves about 1170 equations for about 200 MOSFETs.
 - Result (blanking 150 ns, kit-cell sampler): 0.214, 0.418 and 0.136 us at tt, ss_cold and
   ff_hot, set by vm each time; vo settles within 29, 201 and 23 ns of en. With the hand-written
   sampler, whose comparator clock is a short pulse, the kicks last 8 to 28 ns and wake reads
-  0.253, 0.486 and 0.164 us (sign-off run of d039938, extracted core). Each run took 4 to 6 minutes on one core, with
-  another run beside it.
+  0.253, 0.486 and 0.164 us (sign-off run of d039938, extracted core). Each run took 4 to 6
+  minutes on one core, with another run beside it.
 
 ## The stability bench grounded the sampling capacitors
 

@@ -153,5 +153,5 @@ settle` read 110.7 ns at tt and 351.1 ns at ss_cold, against 105.2 and
 
 ## Not yet run
 
-- The block's own benches at the crossed corners with the drawn core (the whole circuit ran
-  there, "Crossed corners" in doc/).
+- The gain_core bench of signoff/ut_integrator.toml at the crossed corners. The benches of the
+  whole circuit ran there with the drawn core ("Crossed corners" in doc/).
