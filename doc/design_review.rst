@@ -7,7 +7,8 @@ reading of the plan later added cases 9 to 12. Case 13 came later from the measu
 the benches. Cases 14 to 18 come from a review of the first working circuit, which read its
 netlists, benches and wake measurement and ran the density deck under several simulator settings.
 Cases 19 and 20 came from trials of looser simulator settings and from the stability bench's run
-time. Each row below gives the failing case, its severity, the fix or the reason for none, and the
+time. Cases 21 to 23 came from the first runs of the model's fit deck against the density bench's
+packets. Each row below gives the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it now.
 
 .. list-table::
@@ -181,3 +182,27 @@ test or run that covers it now.
      - minor
      - The transient runs with that capacitor at 1 pF; the AC copies keep 1 F.
      - stab bench at every corner, each run under 1.5 minutes.
+   * - 21
+     - The model's fit deck, with no XSPICE device, ran at ngspice's trtol of 7. Its steps spanned
+       the phase chain's edges at the end of the comparator window, and the packets read 1.5
+       times those of the density bench (+67 against +43.5 mV at tt and 0 C), so every fitted
+       packet parameter would have been wrong.
+     - serious
+     - model/blocks.sp sets trtol 1, as d_cosim does in the whole-circuit benches.
+     - fit deck packets against the density bench (design notes); agree bench at tt and 0, 35
+       and 70 C, 0 counts apart.
+   * - 22
+     - A DC sweep of the loop's own integrator found the sampler's phase ring at mid-supply, so
+       S_az was half on and the gain read 5, and every point needed gmin stepping.
+     - moderate
+     - The gain sweep runs on the integrator alone, loaded by a comparator, as a second circuit
+       of the same ngspice run. Its mismatch draw is its own.
+     - fit tests in tests/test_fit.py; model_error bench at every corner and sample.
+   * - 23
+     - The fit's packets followed one chain built from the design's packet sizes. A circuit with
+       other packets (one Cdv unit, a low-gain integrator) walks out of the integrator's range
+       within a few packets and the fit reads compressed packets.
+     - moderate
+     - Two chains of three packets from reset, 0 1 0 and 1 0 0, so the state stays within one
+       packet of zero whatever the packets are.
+     - tests/test_fit.py fits a synthetic run of the bench back to known parameters.

@@ -117,7 +117,8 @@ the run took.
     make convert TEMP=27
 
 The second installs the Python packages of requirements.txt and runs the tests: the measurement
-scripts' pytest cases and the logic testbench on the RTL and on the synthesised netlist.
+scripts' pytest cases and the logic testbench, which runs the RTL and the synthesised netlist
+around the real-number model of the modulator.
 
     make test
 

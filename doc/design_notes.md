@@ -536,3 +536,62 @@ solves about 1170 equations for about 200 MOSFETs.
   schematic, 2273 s wall on a loaded machine). Its deck is the power bench's, run on to 42.5 us:
   36.584 uW over the 32 cycles from 10.5 to 42.5 us, and 36.543 uW over the bench's 16 in the same
   run, 0.11 % lower. Sixteen cycles stand for 32 within 0.5 %, so CI keeps 16.
+
+## The model fit's packets read 1.5 times too large at trtol 7
+
+- Seen: the first fit deck (the loop blocks, bs from a source, no XSPICE device) read packets of
+  +67 and -105 mV at tt and 0 C, against +43.5 and -68.5 mV in the density bench, and a bs = 0
+  packet after a bs = 1 packet read +120 mV.
+- Cause: without an XSPICE device ngspice keeps trtol at 7, and its time steps spanned the phase
+  chain's edges where the comparator window ends. The plates moved in the same step as S_o
+  opened, and Cint kept 24 mV of charge that the circuit never puts there. A run of the same deck
+  with a 0.5 ns largest step read the 43.5 mV packet.
+- Fix: model/blocks.sp sets trtol 1, as d_cosim does in the whole-circuit benches. The packets
+  then read +43.4 to +43.9 and -68.5 to -68.8 mV, as in the density bench.
+
+## The loop blocks have no clean DC state
+
+- Seen: the first fit deck swept the gain of the loop's own integrator, with vg driven through a
+  resistor switched to 1 ohm. Every DC point of the sweep needed dynamic gmin stepping, the sweeps
+  took 125 s of the fit's 170 s, and the gain read 5: the sampler's phase ring sat at mid-supply
+  (ph1 at 0.93 V), so S_az was half on.
+- Cause: the ring and the StrongARM are latches, with no DC solution of their own, and a DC sweep
+  solves them at every point.
+- Fix: the gain sweep runs on the integrator alone, loaded by a comparator as in the gain bench,
+  as a second circuit of the same ngspice run (model/gain.sp). That instance draws its own
+  mismatch. The temperature sweep of the front end stays on the loop's own front end, at 5 C
+  steps, and the transients follow every DC sweep of the loop. A fit takes about 45 s.
+
+## The fit's bit pattern followed the design values
+
+- Seen: the first fit deck ran one chain of ten packets after reset, in the pattern that a
+  first-order modulator gives with the design's packets (alpha of 10, Cint of 11 units). A circuit
+  whose packets differ from those values, such as a sampler with one Cdv unit, walks out of the
+  integrator's range within a few packets, and the fit reads compressed packets.
+- Fix: two chains of three packets from reset, 0 1 0 and 1 0 0, with one reset cycle between. The
+  state stays within one packet of zero whatever the packets are, and the states on either side of
+  zero bracket the comparator's threshold. Where every state reads alike, the replica's offset
+  (vm - vo at the end of reset) stands for the threshold.
+
+## A fault for the model
+
+The plan asks for a planted circuit slip that the fit carries into the model, so that temp_error
+or model_agreement fails. None was found. Each slip below was run with `signoff sim` of the
+model_error bench at 1.8 V on a patched copy (2026-12-26, extracted core where the layout was
+patched too), and the model's figures moved, but the two-point trim takes out every gain and
+offset error, and the model follows the transistors:
+
+| Slip | Model figure moved | temp_error, tt / ss_cold / ff_hot | model_agreement |
+|---|---|---|---|
+| input pair at L = 0.35 um, schematic and layout | gain_ref 140, threshold -86 mV | 0.82 / not run / 1.28 C | 1, 1, 1 counts |
+| NMOS cascode gate on vbp, schematic and layout | gain_ref 83 at ff_hot | 0.81 / 0.59 / 1.61 C | not run |
+| cascode bias nets swapped (the int_gain fault) | gain_ref 42, e2 -23 mV | 0.93 / 1.00 / 1.41 C | not run |
+
+These ran on the first fit deck (one ten-packet chain). The model itself was run with single
+parameters changed: with the amplifier gain at 40 the trimmed error stays near 1.4 C, and with
+alpha near 1 (Cdv of one unit) quantisation at 1024 cycles gives 1.8 to 3.0 C depending on the
+corner's other parameters. A Cdv written as one instance with m=10 is not such a slip here:
+ngspice applied the m of the kit's capacitor, and the fit read alpha of 9.6. Gain slips that
+the layout script can draw left 30 to 40 dB at ff_hot (input pair at 0.35 um, cascode widths
+cut tenfold, cascode gates on either bias or on a supply), because the long input devices keep
+much of the gain on their own. The fault stays in signoff/pending (fault-model).

@@ -1,0 +1,217 @@
+# Ulutherm temperature sensor IP
+
+Ulutherm converts die temperature to a 10-bit code on SKY130 (sky130A). It sleeps at about 20 nA
+with the clock running, wakes within half a microsecond of en, converts in 1029 cycles of a 1 MHz
+clock, and reads within ±0.51 C from 0 to 70 C after a two-point trim, on the model across
+process and mismatch. The converter is a first-order incremental modulator that balances packets
+of alpha·Cu·dVBE against packets of Cu·VBE, so its ones-density is
+
+    mu = alpha·dVBE / (VBE + alpha·dVBE),   alpha = 10,   dVBE = (kT/q)·ln 8
+
+and the code is mu scaled to 1024. Its integrator is a cascoded CMOS inverter that biases itself,
+so the IP has no bias reference and no start-up loop.
+
+## Block diagram
+
+```
+ vdd ─┬──────────────────────────────────────────────────────────────┐
+      │ pd   ┌────────┐ vdda_fe ┌─────────────┐ vbe1, vbe8            │
+      ├──────┤ut_pwrsw├────────►│ ut_frontend │──────────┐            │
+      │      │        ├───┐     └─────────────┘          ▼            │
+      │      └────────┘   │ vdda_int           ┌──────────────┐ bs    │
+      │                   │                    │  ut_sampler  │◄──────┼───┐
+ clk ─┼───────────────────┼───────────────────►│ phases, caps │       │   │
+      │                   ▼        az, oe  vg  └──────────────┘       │   │
+      │            ┌───────────────┐◄──────────────┘   │ cclk         │   │
+      │            │ ut_integrator │ vo, vm            ▼              │   │
+      │            └───────────────┘──────────►┌───────────────┐ bs   │   │
+      │                                        │ ut_comparator │──────┴───┤
+      │                                        └───────────────┘          ▼
+ en, rst_n, osr[2:0] ─────────────────────────────────────────────► ┌─────────┐
+ code, frac, valid, busy ◄───────────────────────────────────────── │ ut_ctrl │ pd, rst
+                                                                    └─────────┘
+```
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| clk | in | 1 MHz conversion clock, free-running; only the clock-gate cell loads it |
+| rst_n | in | asynchronous reset, active low; hold it low until the supply is good |
+| en | in | wake and convert while high, sleep at once when low (asynchronous) |
+| osr[2:0] | in | conversion length: 0 to 5 select 128, 256, 512, 1024, 2048 and 4096 cycles; 6 and 7 act as 5 |
+| code[9:0] | out | ones count scaled to 1024 cycles, saturated at 1023 |
+| frac[1:0] | out | two more LSBs, non-zero only at 2048 and 4096 cycles |
+| valid | out | one-cycle pulse when code and frac are updated, cleared at once by en low |
+| busy | out | high from wake to the end of the last conversion, cleared at once by en low |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| vdd | 1.62 | 1.8 | 1.98 | V |
+| Die temperature, specified | 0 | | 70 | C |
+| clk frequency | | 1 | | MHz |
+| clk duty cycle | | 50 | | % |
+| osr setting for the ±2.0 C limit | 3 (1024 cycles) | | 5 (4096 cycles) | |
+
+## Sequence
+
+- rst_n low clears code and frac and holds the IP asleep. pd = NOT(en AND rst_n) through one kit
+  gate, so the analog blocks wake on the en edge itself.
+- en high enables the clock gate. After two rising clk edges the reset synchroniser raises busy,
+  and the sequencer holds the integrator in reset until the fifth rising edge after en.
+- The conversion then counts exactly N packets, one at each falling clk edge. At the rising edge
+  after the Nth, code and frac are updated and valid is high for one cycle.
+- While en stays high, one cycle of reset starts the next conversion, so results follow every
+  N + 1 cycles.
+- en low ends a conversion at once, clears valid and busy, and keeps the last code and frac.
+
+```
+clk     _|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_ ... _|‾|_|‾|_|‾|_
+en      __|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+busy    ________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+rst     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_____ ... ______|‾‾‾|___
+valid   _________________________ ... ______|‾‾‾|___
+                          |<- N packets ->|
+```
+
+A conversion at 1024 cycles ends 1029 us after en (valid at 1031.5 us with en at 2.5 us in the
+convert bench). Sample code and frac with valid, or any time after it while busy is low.
+
+## Electrical characteristics
+
+Each figure is the worst over the corners of the row: tt at 1.8 V and 27 C, ss_cold (slow
+transistors, high resistors and capacitors, 1.62 V, 0 C) and ff_hot (fast, low passives, 1.98 V,
+70 C), with a fixed-seed mismatch run where the row has samples. The integrator core is simulated
+from its drawn layout (Magic, capacitance only) in every row that holds it, and the other blocks
+on the schematic, with junction areas and estimated wire loads. "CI" is the sign-off run of
+`bash .ci/run` on commit CIRUN.
+
+| Parameter (row) | Limit | Worst | At | Source | Run |
+|---|---|---|---|---|---|
+| Wake-up, en to integrator within 1 mV (wake) | ≤ 2.0 us | 0.486 us | ss_cold | extracted core | CI |
+| Integrator DC gain over the residue range (int_gain) | ≥ 40 dB | 44.45 dB | ff_hot | extracted core | CI |
+| Integrator settling to 0.1 % (int_settle) | ≤ 400 ns | 350.5 ns | ss_cold | extracted core | CI |
+| Phase margin of the integrating loop (int_stability) | ≥ 60 deg | 69.8 deg | ss_cold | extracted core | CI |
+| Start-up from a supply ramp (startup) | ≤ 2.0 us | 0.733 us | ss_cold | extracted core | CI |
+| Ones-density against mu, 128 cycles, 0/35/70 C (density) | ≤ 0.012 | 0.0048 | ss_cold, 0 C | transistors | CI |
+| The same with mismatch, five samples (density_mismatch) | ≤ 0.012 | 0.0063 | tt, 70 C, sample 3 | transistors | CI |
+| One 1024-cycle conversion at 27 C, from the counter (conversion) | ≤ 0.012 | 0.00055 (code 435) | tt | transistors | CI |
+| Supply power converting at 1 MHz (conv_power) | ≤ 60 uW | 36.66 uW | tt, 1.8 V, 27 C | transistors, logic as kit cells | CI |
+| Power-down current, clock running (pd_current) | ≤ 50 nA | 19.4 nA | tt, 27 C | transistors, logic as kit cells | CI |
+| Power-down current at 70 C, stretch (pd_current_fast) | ≤ 200 nA | 272 nA, missed | ff_hot | transistors, logic as kit cells | CI |
+| Temperature error after trim, 0 to 70 C, 1024 cycles (temp_error) | ±2.0 C | 0.51 C | ss_cold, sample 8 | model | CI, make datasheet |
+| Temperature error, nominal transfer, no trim (temp_error_untrimmed) | printed | 3.81 C | ff_hot, sample 12 | model | CI, make datasheet |
+| Model against transistors, ones in 128 cycles (model_agreement) | ≤ 2 counts | 0 counts | tt, 0/35/70 C | model and transistors | CI |
+| Logic testbench around the model (logic_bench) | 0 failures | 0 | RTL | Icarus | CI |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | RTL | Icarus | CI |
+| Routing violations (logic_route) | 0 | 0 | sky130hd | OpenROAD | CI |
+| Setup slack, slow and fast, 5 % derate (logic_setup) | ≥ 0 ns | 293.2 ns | slow | OpenSTA, routed | CI |
+| Hold slack, slow and fast, 5 % derate (logic_hold) | ≥ 0 ns | 0.157 ns | fast | OpenSTA, routed | CI |
+
+The temperature error is judged at 1.8 V on the model, which CI fits to each corner's and
+sample's own block runs (twelve samples at each of the three corners). ngspice drops the
+temperature coefficient of res_xhigh_po, so the bias currents of the front end do not move with
+temperature in these runs, which changes the trimmed error little and makes the untrimmed spread
+look better at 70 C.
+
+## Trim
+
+Two readings at 4096 cycles (osr = 5), at 10 and 60 C, fix the line from reading to temperature.
+A reading is r = (4·code + frac)/4096. With r10 and r60 the trim readings,
+
+    T = 10 C + 50 C · (r - r10) / (r60 - r10)
+
+turns any later reading, at any osr, into degrees. A nominal part reads r10 = 0.40234 and
+r60 = 0.46924 (the model fitted to tt at 1.8 V without mismatch, model/nominal.args), about
+0.00134 of full scale, or 1.37 codes at 1024 cycles, per kelvin. Used without trim, those two
+numbers give the untrimmed error.
+
+| Corner | Samples | After trim, worst | Nominal transfer, no trim, worst |
+|---|---|---|---|
+| tt | 12 | 0.49 C | 3.08 C |
+| ss_cold | 12 | 0.51 C | 2.76 C |
+| ff_hot | 12 | 0.45 C | 3.81 C |
+
+![Error against temperature, every corner and sample](temperature_error.png)
+
+Quantisation sets the trimmed error: one code at 1024 cycles is 0.73 K, and the curves above
+are its sawtooth. Curvature and the packets' own errors stay below it.
+
+## Error at each conversion length
+
+The same trim, from readings at 4096 cycles, applied to conversions of each length. Worst over
+every corner and sample, 0 to 70 C every 2.5 C, model:
+
+| osr | Cycles | Conversion time | Worst error after trim |
+|---|---|---|---|
+| 0 | 128 | 133 us | 4.28 C |
+| 1 | 256 | 261 us | 2.04 C |
+| 2 | 512 | 517 us | 1.00 C |
+| 3 | 1024 | 1029 us | 0.51 C |
+| 4 | 2048 | 2053 us | 0.33 C |
+| 5 | 4096 | 4101 us | 0.22 C |
+
+At 128 and 256 cycles quantisation alone exceeds 2.0 C, so the ±2.0 C limit is claimed at 1024
+cycles and longer. The shorter settings serve fast, coarse readings.
+
+## Supply
+
+A part trimmed at 1.8 V reads slightly differently at the ends of the supply range. The model
+fitted to tt block runs at each supply, read with the 1.8 V trim at 4096 cycles:
+
+| vdd | Shift at 0 C | at 27.5 C | at 70 C | Transistors, code at 27 C (1024 cycles) |
+|---|---|---|---|---|
+| 1.62 V | -0.73 C | -0.73 C | -0.73 C | 434 (-0.73 C) |
+| 1.8 V | 0 | 0 | 0 | 435 |
+| 1.98 V | +0.91 C | +0.91 C | +0.73 C | 436 (+0.73 C) |
+
+One conversion of the whole circuit on transistors at each supply (convert bench, tt, 27 C)
+moves by one code each way, as the model says. The shift is in steps of the 4096-cycle reading,
+about 0.18 C, so it is known to that step. Trim at the supply the part runs from where it matters.
+
+![Reading's shift across the supply range](supply_shift.png)
+
+## Energy, wake-up and sleep
+
+| Parameter | Value | At | Source |
+|---|---|---|---|
+| Supply power while converting | 36.66 uW | tt, 1.8 V, 27 C | transistors, CI |
+| Energy of one 1024-cycle conversion | 37.7 nJ | tt | 36.66 uW over 1029 us |
+| Energy of one 128-cycle conversion | 4.9 nJ | tt | 36.66 uW over 133 us |
+| Wake-up, en to integrator within 1 mV | 0.49 us | ss_cold | extracted core, CI |
+| Sleep current, clock running | 19.4 nA | tt, 27 C | transistors, CI |
+| Sleep current, clock running | 272 nA | ff_hot, 70 C | transistors, CI |
+
+The sleep current at the fast corner and 70 C misses the stretch goal of 200 nA, mostly through
+the standard-threshold gates of the sampler.
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise
+below is an estimate from .noise, not a simulated figure. benches/noise.sp holds the integrator
+at the end of phi1 on its sampling capacitors and the front end, and integrates the output noise
+from 10 Hz to 10 GHz (`make datasheet`, 2026-12-26, schematic):
+
+| Node | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vg, sampled at the end of phi1 | 174 uV | 149 uV | 203 uV |
+| vbe8, with its wire load only | 179 uV | 178 uV | 184 uV |
+| vbe1, with Cdv | 157 uV | 139 uV | 179 uV |
+
+Taking each cycle's three samples as independent, with the vbe nodes weighted by alpha·Cu/Cint
+(0.84), the state takes about 265 uV rms a cycle at tt. Over N cycles that adds to 265 uV·sqrt(N)
+against packets that sum to 111 mV a count, so a 1024-cycle conversion carries about 0.08 counts
+rms, or about 0.06 K rms, and a 4096-cycle reading about 0.03 K rms. vbe8's figure ignores the
+530 fF that Cdv puts on it in phi2, which lowers its noise, and the comparator's own noise is not
+included.
+
+## Layout
+
+The integrator core (inverter, replica, cascode bias, Cint, S_az and S_o) is drawn in Magic from
+the kit's device generators by layout/ut_integrator.tcl, with zero DRC errors and an LVS match
+(signoff/ut_integrator.toml). The other blocks are schematics.
+
+![Integrator core layout](ut_integrator_layout.png)
