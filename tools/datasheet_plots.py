@@ -73,7 +73,7 @@ def plot_errors(curves, path):
         axes[1].plot([], [], color=colour, label=corner)
     axes[1].legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(path, dpi=110)
+    figure.savefig(path, dpi=90)
 
 
 def supply_shift(folders, reference="1.8"):
@@ -111,7 +111,7 @@ def plot_shift(shifts, checks, path):
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
     figure.tight_layout()
-    figure.savefig(path, dpi=110)
+    figure.savefig(path, dpi=90)
 
 
 def convert_code(folder):
@@ -127,7 +127,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--errors", required=True, help="glob of model_error run folders")
     parser.add_argument("--supply", required=True, help="folder of model_error runs at tt and each vdd")
-    parser.add_argument("--convert", required=True, nargs="+", help="folders of convert runs at tt and each vdd")
+    parser.add_argument("--convert", required=True, nargs="+",
+                        help="folders of convert runs at tt and each vdd, or VDD=FOLDER for one run")
     parser.add_argument("--doc", default="doc")
     args = parser.parse_args()
 
@@ -154,15 +155,20 @@ def main():
 
     shifts, (low, high) = supply_shift(sorted(glob.glob(f"{args.supply}/tt*vdd_*")))
     slope = (high - low) / (transfer.TRIM[1] - transfer.TRIM[0])
-    codes = {re.search(r"vdd_([\d.]+)", Path(folder).name)[1]: convert_code(folder)
-             for parent in args.convert for folder in sorted(glob.glob(f"{parent}/tt*vdd_*"))}
+    codes = {}
+    for entry in args.convert:
+        vdd, equals, folder = entry.partition("=")
+        if equals:
+            codes[vdd] = convert_code(folder)
+        else:
+            codes |= {re.search(r"vdd_([\d.]+)", Path(run).name)[1]: convert_code(run)
+                      for run in sorted(glob.glob(f"{entry}/tt*vdd_*"))}
     checks = {}
     print()
-    print("| vdd (V) | model shift at 0 / 27.5 / 70 C (C) | transistor code at 27 C |")
+    print("| vdd (V) | model shift, 0 to 70 C (C) | transistor code at 27 C |")
     print("|---|---|---|")
     for vdd, (temperatures, shift) in shifts.items():
-        at = dict(zip(temperatures, shift))
-        print(f"| {vdd} | {at[0.0]:+.2f} / {at[27.5]:+.2f} / {at[70.0]:+.2f} | {codes.get(vdd, '-')} |")
+        print(f"| {vdd} | {min(shift):+.2f} to {max(shift):+.2f} | {codes.get(vdd, '-')} |")
     if "1.8" in codes:
         for vdd, code in codes.items():
             if vdd != "1.8":

@@ -38,12 +38,13 @@ sky130_fd_sc_hd by Yosys.
 
 ## Results
 
-Every figure below is from the sign-off run of `bash .ci/run` on a clean clone of commit fed7b4d
-with an empty HOME (2026-12-26, reltol 1e-4, gear integration). The integrator core is drawn:
-wake, int_gain, int_settle, int_stability and startup simulate its extracted netlist (Magic,
-capacitance only) with the other blocks on the schematic (transistors with junction areas and
-estimated wire loads), and so do the whole-circuit rows. The model is not built. A row marked
-pending stands in signoff/pending.
+Every figure below is from the sign-off run of `bash .ci/run` on a clean clone of commit 5199bc4
+with an empty HOME (2026-12-26, reltol 1e-4, gear integration), which ended in SIGNOFF PASS for
+ulutherm and for ut_integrator. The integrator core is drawn: every row that holds it simulates
+its extracted netlist (Magic, capacitance only) with the other blocks on the schematic
+(transistors with junction areas and estimated wire loads). The model's rows run the model
+fitted in each run to that corner's and sample's block runs. The datasheet (doc/datasheet.md)
+gives the same figures for the team that integrates the IP.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -60,19 +61,31 @@ pending stands in signoff/pending.
 | conv_power: converting at 1 MHz, 1.8 V, 27 C (power) | max 60 uW | 36.66 uW | - | - | met |
 | pd_current: power-down, clock running, 27 C (pdcurrent) | max 50 nA | 19.4 nA | - | - | met |
 | pd_current_fast, stretch: power-down at 70 C (pdcurrent) | max 200 nA | - | - | 272 nA | missed, gates nothing (doc/attempts) |
+| temp_error: after a trim at 10 and 60 C, 0 to 70 C, 1.8 V, 12 samples a corner (model_error) | max 2.0 C | 0.49 C | 0.51 C (sample 8) | 0.45 C | met, model |
+| temp_error_untrimmed, stretch: the nominal transfer, no trim (model_error) | printed | 3.08 C | 2.76 C | 3.81 C (sample 12) | printed, model |
+| model_agreement: ones in 128 cycles, model against transistors, 0, 35 and 70 C (agree) | max 2 counts | 0, 0, 0 | - | - | met |
+| logic_bench: failed checks of the testbench around the model (logic) | 0 | 0 | - | - | met, RTL in Icarus |
+| logic_reset: unknown outputs after reset (logic) | 0 | 0 | - | - | met, RTL in Icarus |
+| logic_route: violations after the stock OpenROAD flow (flow) | 0 | 0 | - | - | met, routed |
+| logic_setup: worst setup slack, slow and fast, 5 % derate (flow) | min 0 ns | 293.18 ns | - | - | met, routed |
+| logic_hold: worst hold slack, slow and fast, 5 % derate (flow) | min 0 ns | 0.157 ns | - | - | met, routed |
 | ut_integrator: DRC, LVS, int_gain on the extracted block (signoff/ut_integrator.toml) | 0 errors, match, min 40 dB | 52.25 dB | 53.00 dB | 44.45 dB | met |
-| temp_error, temp_error_untrimmed, model_agreement | | | | | pending: the real-number model is not built |
-| logic_bench, logic_reset, logic_route, logic_setup, logic_hold | | | | | pending: the logic bench and flow are not built |
 
-That CI run ended with SIGNOFF OPEN for ulutherm (only the pending model and logic rows fail) and
-SIGNOFF PASS for ut_integrator. It took 35 minutes on eight cores of an otherwise idle machine, and
-all of its processes together used 142 CPU-minutes. The 19 density runs and the conversion took 88
-of those in ngspice analysis, the conversion alone 1530 s. The conversion started eight minutes
-into the run and set its wall time. Both figures are over the aims of 30 minutes and 100
-CPU-minutes (pending row sim-speed). The whole circuit takes about 660 accepted time points a clock
-cycle at tt (design notes, "Time points a cycle"). At the crossed corners of benches/crossings.toml
-every row that applies there held except the stretch row pd_current_fast, and the conversion read
-density_err 0.00020 to 0.00197 ("Crossed corners", in doc/).
+The three planted faults (swapped cascode bias, caught by int_gain; an input finger on the
+replica's drain in the layout, caught by LVS; the ones count on the rising clock edge, caught by
+logic_bench) were all caught. The fourth, a circuit slip that the fit carries into the model far
+enough to fail temp_error or model_agreement, is not planted: no slip tried moved the trimmed
+error past 1.61 C (signoff/pending, fault-model, and doc/attempts).
+
+That CI run took 39 minutes on eight cores, and its processes used 199 CPU-minutes. Two runs of
+the pdcurrent bench on patched copies shared the machine for its first 16 minutes, so both
+figures read somewhat high. The conversion took 1575 s of ngspice analysis and set the wall
+time. The 36 fits of model_error take 30 to 45 s each and the three agree runs about 250 s each.
+Both figures are over the aims of 30 minutes and 100 CPU-minutes (pending row sim-speed). The
+whole circuit takes about 660 accepted time points a clock cycle at tt (design notes, "Time
+points a cycle"). At the crossed corners of benches/crossings.toml every row that applies there
+held except the stretch row pd_current_fast, and the conversion read density_err 0.00020 to
+0.00197 ("Crossed corners", in doc/).
 
 ## Blocks
 
@@ -87,6 +100,11 @@ density_err 0.00020 to 0.00197 ("Crossed corners", in doc/).
 | ip/ulutherm_afe.sp | the five blocks wired, with estimated wire loads on the undrawn blocks |
 | ip/ulutherm.sp | the analog front end and the synthesised ut_ctrl as kit cells |
 | rtl/ut_ctrl.sv | pd gate, kit clock gate, reset synchroniser, sequencer, cycle and ones counters |
+| model/ut_modulator.sv | real-number model of the modulator: VBE(T), dVBE(T), both packets, the integrator's leak from its finite gain, the comparator's threshold |
+| model/fit.py, blocks.sp, gain.sp | the model's fit to one corner's and sample's block runs: the front end over 0 to 70 C, two chains of packets at 0 and 70 C, the amplifier's gain |
+| model/model_error.py, agree.py | command benches: the trimmed and untrimmed temperature error, and the model against 128 cycles of the whole circuit on transistors |
+| tb/ut_logic_tb.sv | self-checking testbench and reset test of ut_ctrl around the model |
+| flow/ | ut_ctrl through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners with a 5 % derate (`make flow`) |
 
 ## Ports
 
@@ -105,7 +123,8 @@ density_err 0.00020 to 0.00197 ("Crossed corners", in doc/).
 ## Set-up and use
 
 The project needs the tools of the machine image: ngspice 45 with d_cosim, Icarus Verilog 13,
-Yosys, Magic, Python 3 with pip, GNU make, the sky130A kit under PDK_ROOT (default /opt/pdk), and
+Yosys, Magic, KLayout, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME (default
+/opt/orfs/flow), Python 3 with pip, GNU make, the sky130A kit under PDK_ROOT (default /opt/pdk), and
 `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
@@ -129,6 +148,9 @@ at the crossed corners outside CI; its results are in "Crossed corners" in doc/.
 
 ## Documents
 
-The design review table, the design notes (each design failure with its cause and fix), the
-integrator's sizing notes, the crossed-corner runs and the record of each attempt at a missed row
-(doc/attempts/) are kept in doc/.
+The datasheet (doc/datasheet.md) is written for the team that integrates the IP: pins, timing,
+the electrical table, the trim procedure, the error at each conversion length, the supply shift
+and the noise estimate. `make datasheet` remakes its runs and its two plots
+(tools/datasheet_plots.py). The design review table, the design notes (each design failure with
+its cause and fix), the integrator's sizing notes, the crossed-corner runs and the record of each
+attempt at a missed row or fault (doc/attempts/) are kept in doc/ too.

@@ -87,7 +87,8 @@ transistors, high resistors and capacitors, 1.62 V, 0 C) and ff_hot (fast, low p
 70 C), with a fixed-seed mismatch run where the row has samples. The integrator core is simulated
 from its drawn layout (Magic, capacitance only) in every row that holds it, and the other blocks
 on the schematic, with junction areas and estimated wire loads. "CI" is the sign-off run of
-`bash .ci/run` on commit CIRUN.
+`bash .ci/run` on a clean clone of commit 5199bc4 with an empty HOME (2026-12-26), which ended
+in SIGNOFF PASS for both configurations.
 
 | Parameter (row) | Limit | Worst | At | Source | Run |
 |---|---|---|---|---|---|
@@ -102,8 +103,8 @@ on the schematic, with junction areas and estimated wire loads. "CI" is the sign
 | Supply power converting at 1 MHz (conv_power) | ≤ 60 uW | 36.66 uW | tt, 1.8 V, 27 C | transistors, logic as kit cells | CI |
 | Power-down current, clock running (pd_current) | ≤ 50 nA | 19.4 nA | tt, 27 C | transistors, logic as kit cells | CI |
 | Power-down current at 70 C, stretch (pd_current_fast) | ≤ 200 nA | 272 nA, missed | ff_hot | transistors, logic as kit cells | CI |
-| Temperature error after trim, 0 to 70 C, 1024 cycles (temp_error) | ±2.0 C | 0.51 C | ss_cold, sample 8 | model | CI, make datasheet |
-| Temperature error, nominal transfer, no trim (temp_error_untrimmed) | printed | 3.81 C | ff_hot, sample 12 | model | CI, make datasheet |
+| Temperature error after trim, 0 to 70 C, 1024 cycles (temp_error) | ±2.0 C | 0.51 C | ss_cold, sample 8 | model | CI |
+| Temperature error, nominal transfer, no trim (temp_error_untrimmed) | printed | 3.81 C | ff_hot, sample 12 | model | CI |
 | Model against transistors, ones in 128 cycles (model_agreement) | ≤ 2 counts | 0 counts | tt, 0/35/70 C | model and transistors | CI |
 | Logic testbench around the model (logic_bench) | 0 failures | 0 | RTL | Icarus | CI |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | RTL | Icarus | CI |
@@ -112,7 +113,8 @@ on the schematic, with junction areas and estimated wire loads. "CI" is the sign
 | Hold slack, slow and fast, 5 % derate (logic_hold) | ≥ 0 ns | 0.157 ns | fast | OpenSTA, routed | CI |
 
 The temperature error is judged at 1.8 V on the model, which CI fits to each corner's and
-sample's own block runs (twelve samples at each of the three corners). ngspice drops the
+sample's own block runs (twelve samples at each of the three corners). The error curves and the
+tables of the next two sections come from the same CI runs, through tools/datasheet_plots.py. ngspice drops the
 temperature coefficient of res_xhigh_po, so the bias currents of the front end do not move with
 temperature in these runs, which changes the trimmed error little and makes the untrimmed spread
 look better at 70 C.
@@ -160,17 +162,19 @@ cycles and longer. The shorter settings serve fast, coarse readings.
 ## Supply
 
 A part trimmed at 1.8 V reads slightly differently at the ends of the supply range. The model
-fitted to tt block runs at each supply, read with the 1.8 V trim at 4096 cycles:
+fitted to tt block runs at each supply (`signoff sim` of the model_error bench at 1.62, 1.8 and
+1.98 V, 2026-12-26), read with the 1.8 V trim at 4096 cycles from 0 to 70 C:
 
-| vdd | Shift at 0 C | at 27.5 C | at 70 C | Transistors, code at 27 C (1024 cycles) |
-|---|---|---|---|---|
-| 1.62 V | -0.73 C | -0.73 C | -0.73 C | 434 (-0.73 C) |
-| 1.8 V | 0 | 0 | 0 | 435 |
-| 1.98 V | +0.91 C | +0.91 C | +0.73 C | 436 (+0.73 C) |
+| vdd | Shift, model, 0 to 70 C | Transistors, code at 27 C (1024 cycles) |
+|---|---|---|
+| 1.62 V | -0.91 to -0.73 C | 434, or -0.73 C |
+| 1.8 V | 0 | 435 |
+| 1.98 V | +0.55 to +0.91 C | 436, or +0.73 C |
 
-One conversion of the whole circuit on transistors at each supply (convert bench, tt, 27 C)
-moves by one code each way, as the model says. The shift is in steps of the 4096-cycle reading,
-about 0.18 C, so it is known to that step. Trim at the supply the part runs from where it matters.
+One conversion of the whole circuit on transistors at each end of the range (`signoff sim` of the
+convert bench at tt and 27 C, 2026-12-26; the 1.8 V code is CI's) moves by one code each way, as
+the model says. The model's shift moves in steps of the 4096-cycle reading, about 0.18 C. Trim
+at the supply the part runs from where that shift matters.
 
 ![Reading's shift across the supply range](supply_shift.png)
 
@@ -193,7 +197,7 @@ the standard-threshold gates of the sampler.
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise
 below is an estimate from .noise, not a simulated figure. benches/noise.sp holds the integrator
 at the end of phi1 on its sampling capacitors and the front end, and integrates the output noise
-from 10 Hz to 10 GHz (`make datasheet`, 2026-12-26, schematic):
+from 10 Hz to 10 GHz (`signoff sim benches/datasheet.toml noise`, 2026-12-26, schematic):
 
 | Node | tt | ss_cold | ff_hot |
 |---|---|---|---|
