@@ -3,9 +3,11 @@
 .subckt ut_sampler vdd vss clk pd rst bs bsb vbe1 vbe8 vg az azb oe oeb cclk
 
 * Gates take the smallest width that drives their load (n 0.42/0.18, p 0.84/0.18), so each
-* edge moves only a few femtofarads. Diffusions are 0.29 um long. Every MOSFET here is 0.18 um
-* long, not the 0.15 um minimum: in sleep at ff and 70 C the 0.15 um devices leaked about 200 nA,
-* and at 0.18 um about 10 nA (doc/attempts, pd_current_fast).
+* edge moves only a few femtofarads. Diffusions are 0.29 um long. The gates are 0.18 um long, not
+* the 0.15 um minimum, because in sleep at ff and 70 C the 0.15 um gates leaked about 200 nA and
+* the 0.18 um ones about 10 nA (doc/attempts, pd_current_fast). The bottom-plate switches stay at
+* 0.15 um: their resistance adds to the packets' settling at ss_cold, and in sleep no voltage lies
+* across them.
 
 * CLOCK GATE
 * pd stops the clock at the first gate. In sleep clk only toggles the gates of this NAND, and
@@ -198,13 +200,13 @@ xsv0n2 sv0n sdv8b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.12
 
 * BOTTOM-PLATE SWITCHES
 * transmission gates on the vbe nodes, which sit near 0.8 V; about 3 kohm, under 2 ns against Cdv
-xmdv1n vbe1 ph1 bdv vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdv1p vbe1 ph1b bdv vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdv8n vbe8 sdv8 bdv vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdv8p vbe8 sdv8b bdv vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmv1n vbe1 sv1 bv vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmv1p vbe1 sv1b bv vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmv0n bv sv0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdv1n vbe1 ph1 bdv vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdv1p vbe1 ph1b bdv vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdv8n vbe8 sdv8 bdv vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdv8p vbe8 sdv8b bdv vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmv1n vbe1 sv1 bv vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmv1p vbe1 sv1b bv vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmv0n bv sv0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * SAMPLING CAPACITORS
 * Cdv is ten units (alpha), Cv one unit; top plates on vg

@@ -20,17 +20,17 @@ module ut_modulator (
   real t_ref = 300.15;  // K
   real vg0 = 1.11887;  // V, extrapolated VBE at 0 K
   real vbe_ref = 0.761861;  // V, VBE at t_ref
-  real eta = 4.90358;  // curvature of VBE
+  real eta = 4.90359;  // curvature of VBE
   real rho = 1.16742;  // current ratio of the two branches
-  real delta = -0.00164687;  // V, dVBE offset
-  real alpha = 9.78176;  // Cdv/Cv
-  real cu_over_cint = 0.0858173;  // Cv/Cint
-  real e1 = -0.00102393;  // V, error of the alpha packet
-  real e2 = -0.00599747;  // V, error of the VBE packet
+  real delta = -0.00164686;  // V, dVBE offset
+  real alpha = 9.83493;  // Cdv/Cv
+  real cu_over_cint = 0.0854159;  // Cv/Cint
+  real e1 = -0.00100315;  // V, error of the alpha packet
+  real e2 = -0.00154099;  // V, error of the VBE packet
   real gain_ref = 454.398;  // amplifier DC gain at t_ref
   real gain_tc = -1.20066;  // 1/K
   real beta = 0.48;  // Cint/(Cint + Cdv + Cv + Cin), feedback factor in phi2
-  real threshold = 0.00903239;  // V, comparator threshold against the state
+  real threshold = 0.00901686;  // V, comparator threshold against the state
 
   // OPERATING POINT
 

@@ -595,3 +595,15 @@ ngspice applied the m of the kit's capacitor, and the fit read alpha of 9.6. Gai
 the layout script can draw left 30 to 40 dB at ff_hot (input pair at 0.35 um, cascode widths
 cut tenfold, cascode gates on either bias or on a supply), because the long input devices keep
 much of the gain on their own. The fault stays in signoff/pending (fault-model).
+
+## Sleep current at ff_hot and 70 C read 272 nA
+
+- Seen: the stretch row pd_current_fast (max 200 nA at ff_hot and 70 C) read 272 nA, of which
+  about 204 nA flowed in the sampler's gates (doc/attempts, "pd_current_fast, attempt 1").
+- Cause: subthreshold leakage of the sampler's 0.15 um standard-threshold MOSFETs, whose barrier
+  the drain lowers most at the shortest channel. Each off device leaked 1 to 3 nA there.
+- Fix: every MOSFET of ut_sampler at L = 0.18 um, widths unchanged. The pdcurrent bench then read
+  77.0 nA at ff_hot (`signoff sim`, 2026-12-26), and hvt PMOS at 0.15 um read 68.4 nA but were
+  not kept, because they would slow the window's ramp at ss_cold. At the crossed corners the
+  settle, startup and wake benches and the density bench at 0 and 70 C read as before the change
+  (doc/crossings.md).
