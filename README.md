@@ -38,7 +38,7 @@ sky130_fd_sc_hd by Yosys.
 
 ## Results
 
-Every figure below is from the sign-off run of `bash .ci/run` on a clean clone of commit 5199bc4
+Every figure below is from the sign-off run of `bash .ci/run` on a clean clone of commit 81e6843
 with an empty HOME (2026-12-26, reltol 1e-4, gear integration), which ended in SIGNOFF PASS for
 ulutherm and for ut_integrator. The integrator core is drawn: every row that holds it simulates
 its extracted netlist (Magic, capacitance only) with the other blocks on the schematic
@@ -50,19 +50,19 @@ gives the same figures for the team that integrates the IP.
 |---|---|---|---|---|---|
 | wake: en to vo and vm within 1 mV of the self-bias point (wake) | max 2.0 us | 0.253 us | 0.486 us | 0.164 us | met, extracted core |
 | int_gain: DC gain over -105/+90 mV around the self-bias point (gain) | min 40 dB | 52.25 dB | 53.00 dB | 44.45 dB | met, extracted core |
-| int_settle: settling to 0.1 %, worst packet (settle) | max 400 ns | 109.5 ns | 350.5 ns | 72.5 ns | met, extracted core |
+| int_settle: settling to 0.1 %, worst packet (settle) | max 400 ns | 109.9 ns | 351.3 ns | 72.8 ns | met, extracted core |
 | int_stability: phase margin in phi2, worse of bs = 0 and 1 (stab) | min 60 deg | 80.3 deg | 69.8 deg | 78.8 deg | met, extracted core |
-| startup: supply ramps of 10 and 1 us to within 1 mV (startup) | max 2.0 us | 0.119 us | 0.733 us | 0.066 us | met, extracted core |
+| startup: supply ramps of 10 and 1 us to within 1 mV (startup) | max 2.0 us | 0.119 us | 0.734 us | 0.066 us | met, extracted core |
 | density: 128 cycles, worst of 0, 35 and 70 C (density) | max 0.012 | 0.0030 (0 C) | 0.0048 (0 C) | 0.0011 (0 C) | met |
 | density_mismatch: five fixed-seed samples at 0 and 70 C (density) | max 0.012 | 0.0063 (70 C, sample 3) | - | - | met |
-| residue_top, own row: highest state at a decision (density) | max 90 mV | +63.2 mV (70 C) | +61.5 mV (70 C) | +63.6 mV (70 C) | met |
-| residue_bottom, own row: lowest state at a decision (density) | min -105 mV | -62.2 mV (0 C) | -68.6 mV (0 C) | -60.9 mV (0 C) | met |
+| residue_top, own row: highest state at a decision (density) | max 90 mV | +62.6 mV (70 C) | +60.9 mV (70 C) | +62.6 mV (70 C) | met |
+| residue_bottom, own row: lowest state at a decision (density) | min -105 mV | -60.0 mV (0 C) | -68.6 mV (0 C) | -61.4 mV (0 C) | met |
 | conversion: one 1024-cycle conversion at 27 C, read from the counter (convert) | max 0.012 | 0.00055 (code 435) | - | - | met |
-| conv_power: converting at 1 MHz, 1.8 V, 27 C (power) | max 60 uW | 36.66 uW | - | - | met |
-| pd_current: power-down, clock running, 27 C (pdcurrent) | max 50 nA | 19.4 nA | - | - | met |
-| pd_current_fast, stretch: power-down at 70 C (pdcurrent) | max 200 nA | - | - | 272 nA | missed, gates nothing (doc/attempts) |
-| temp_error: after a trim at 10 and 60 C, 0 to 70 C, 1.8 V, 12 samples a corner (model_error) | max 2.0 C | 0.49 C | 0.51 C (sample 8) | 0.45 C | met, model |
-| temp_error_untrimmed, stretch: the nominal transfer, no trim (model_error) | printed | 3.08 C | 2.76 C | 3.81 C (sample 12) | printed, model |
+| conv_power: converting at 1 MHz, 1.8 V, 27 C (power) | max 60 uW | 36.61 uW | - | - | met |
+| pd_current: power-down, clock running, 27 C (pdcurrent) | max 50 nA | 17.2 nA | - | - | met |
+| pd_current_fast, stretch: power-down at 70 C (pdcurrent) | max 200 nA | - | - | 77.0 nA | met |
+| temp_error: after a trim at 10 and 60 C, 0 to 70 C, 1.8 V, 12 samples a corner (model_error) | max 2.0 C | 0.51 C | 0.62 C (sample 8) | 0.49 C | met, model |
+| temp_error_untrimmed, stretch: the nominal transfer, no trim (model_error) | printed | 3.18 C | 2.68 C | 3.78 C (sample 12) | printed, model |
 | model_agreement: ones in 128 cycles, model against transistors, 0, 35 and 70 C (agree) | max 2 counts | 0, 0, 0 | - | - | met |
 | logic_bench: failed checks of the testbench around the model (logic) | 0 | 0 | - | - | met, RTL in Icarus |
 | logic_reset: unknown outputs after reset (logic) | 0 | 0 | - | - | met, RTL in Icarus |
@@ -77,22 +77,21 @@ logic_bench) were all caught. The fourth, a circuit slip that the fit carries in
 enough to fail temp_error or model_agreement, is not planted: no slip tried moved the trimmed
 error past 1.61 C (signoff/pending, fault-model, and doc/attempts).
 
-That CI run took 39 minutes on eight cores, and its processes used 199 CPU-minutes. Two runs of
-the pdcurrent bench on patched copies shared the machine for its first 16 minutes, so both
-figures read somewhat high. The conversion took 1575 s of ngspice analysis and set the wall
-time. The 36 fits of model_error take 30 to 45 s each and the three agree runs about 250 s each.
-Both figures are over the aims of 30 minutes and 100 CPU-minutes (pending row sim-speed). The
-whole circuit takes about 660 accepted time points a clock cycle at tt (design notes, "Time
-points a cycle"). At the crossed corners of benches/crossings.toml every row that applies there
-held except the stretch row pd_current_fast, and the conversion read density_err 0.00020 to
-0.00197 ("Crossed corners", in doc/).
+That CI run took 41 minutes on eight cores, and its processes used 185 CPU-minutes. Up to eight
+runs at the crossed corners shared the machine for its first 16 minutes, so both figures read
+somewhat high. The conversion took 1555 s of ngspice analysis and set the wall time. The 36 fits
+of model_error take 30 to 45 s each and the three agree runs about 250 s each. Both figures are
+over the aims of 30 minutes and 100 CPU-minutes (pending row sim-speed). The whole circuit takes
+about 660 accepted time points a clock cycle at tt (design notes, "Time points a cycle"). At the
+crossed corners of benches/crossings.toml every row that applies there held; the sampler's
+benches were run again there after its gates went to 0.18 um ("Crossed corners", in doc/).
 
 ## Blocks
 
 | File | Contents |
 |---|---|
 | ip/ut_frontend.sp | pnp_05v5 pair of one and eight instances, each fed by one 520 kohm strip of res_xhigh_po |
-| ip/ut_sampler.sp | hand-written gates: a four-phase ring with a ramp-timed comparator window, the comparator's clock pulse, static bs and reset latches, bottom-plate switches, Cdv (10 units) and Cv (1 unit) of cap_mim_m3_1 |
+| ip/ut_sampler.sp | hand-written gates at L = 0.18 um: a four-phase ring with a ramp-timed comparator window, the comparator's clock pulse, static bs and reset latches, bottom-plate switches, Cdv (10 units) and Cv (1 unit) of cap_mim_m3_1 |
 | ip/ut_integrator.sp | self-biased cascoded inverter in LVT devices, 1/8 replica for vm, cascode bias, Cint of 11 units, S_az and S_o |
 | layout/ut_integrator.tcl | the integrator core drawn from the kit's device generators (`make layout`, doc/ut_integrator_layout.png) |
 | ip/ut_comparator.sp | StrongARM with an NMOS pair, isolating inverters and a NOR latch |

@@ -11,27 +11,29 @@ conversion at the three corners of benches/crossings.toml, outside CI:
 
 Slow and cold at the low supply is the sign-off corner ss_cold, so it is not repeated here.
 
-## Run of 2026-12-26, the sampler at L = 0.18 um
+## Run of 2026-12-26, the sampler's gates at L = 0.18 um
 
-The sampler's MOSFETs at L = 0.18 um instead of 0.15 um (design notes, "Sleep current at ff_hot
-and 70 C read 272 nA"). Run as `signoff sim benches/crossings.toml` with the three corners above:
-the benches that hold the sampler (settle, stab, startup, wake, density at 0 and 70 C, and
-pdcurrent). Extracted integrator core, other blocks on the schematic, reltol 1e-4, gear.
+The sampler's gates at L = 0.18 um instead of 0.15 um, its bottom-plate switches still at 0.15 um
+(design notes, "Sleep current at ff_hot and 70 C read 272 nA"). Run as `signoff sim
+benches/crossings.toml` with the three corners above: the benches that hold the sampler (settle,
+stab, startup, wake, density at 0 and 70 C, and pdcurrent). Extracted integrator core, other
+blocks on the schematic, reltol 1e-4, gear.
 
 | Row (limit) | ff_hot_lowvdd | ss_cold_passlow | ff_hot_passhigh | Met |
 |---|---|---|---|---|
-| density_err at 0 / 70 C (max 0.012) | 0.0030 / 0.0013 | 0.0030 / 0.0013 | 0.0032 / 0.0027 | yes |
-| residue_top_mv, highest of 0 and 70 C (max 90) | +61.9 | +57.9 | +64.4 | yes |
-| residue_bottom_mv, lowest of 0 and 70 C (min -105) | -62.5 | -67.2 | -61.4 | yes |
+| density_err at 0 / 70 C (max 0.012) | 0.0030 / 0.0013 | 0.0029 / 0.0013 | 0.0032 / 0.0027 | yes |
+| residue_top_mv, highest of 0 and 70 C (max 90) | +61.9 | +60.3 | +64.9 | yes |
+| residue_bottom_mv, lowest of 0 and 70 C (min -105) | -62.4 | -67.2 | -61.3 | yes |
 | wake_us (max 2) | 0.238 | 0.385 | 0.208 | yes |
-| settle_ns (max 400) | 106.4 | 274.3 | 107.9 | yes |
+| settle_ns (max 400) | 104.6 | 251.7 | 106.7 | yes |
 | startup_us (max 2) | 0.104 | 0.242 | 0.093 | yes |
-| pm_deg (min 60), the worse of bs = 0 and 1 | 79.4 | 70.6 | 80.8 | yes |
+| pm_deg (min 60), the worse of bs = 0 and 1 | 79.2 | 70.2 | 80.6 | yes |
 | pd_na (stretch, max 200 at 70 C) | 46.6 | not run | 77.0 | yes |
 
-The settle bench read cclk to oe falling 93.1, 126.5 and 71.9 ns (at least 50 ns needed). Not
-run again at the crossings with this sampler: density at 35 C, the conversion and power. The gain
-bench holds no sampler device.
+The settle bench read cclk to oe falling 93.1, 126.5 and 71.9 ns (at least 50 ns needed). An
+earlier run with the switches at 0.18 um too read the same wake, startup and density figures,
+settle_ns 106.4, 274.3 and 107.9, and pd_na 46.6 and 77.0. Not run again at the crossings with
+this sampler: density at 35 C, the conversion and power. The gain bench holds no sampler device.
 
 ## Run of 2026-12-26, the ring fix and the stability bench's transient
 

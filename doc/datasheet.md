@@ -1,8 +1,8 @@
 # Ulutherm temperature sensor IP
 
-Ulutherm converts die temperature to a 10-bit code on SKY130 (sky130A). It sleeps at about 20 nA
+Ulutherm converts die temperature to a 10-bit code on SKY130 (sky130A). It sleeps at about 17 nA
 with the clock running, wakes within half a microsecond of en, converts in 1029 cycles of a 1 MHz
-clock, and reads within ±0.51 C from 0 to 70 C after a two-point trim, on the model across
+clock, and reads within ±0.62 C from 0 to 70 C after a two-point trim, on the model across
 process and mismatch. The converter is a first-order incremental modulator that balances packets
 of alpha·Cu·dVBE against packets of Cu·VBE, so its ones-density is
 
@@ -87,24 +87,24 @@ transistors, high resistors and capacitors, 1.62 V, 0 C) and ff_hot (fast, low p
 70 C), with a fixed-seed mismatch run where the row has samples. The integrator core is simulated
 from its drawn layout (Magic, capacitance only) in every row that holds it, and the other blocks
 on the schematic, with junction areas and estimated wire loads. "CI" is the sign-off run of
-`bash .ci/run` on a clean clone of commit 5199bc4 with an empty HOME (2026-12-26), which ended
+`bash .ci/run` on a clean clone of commit 81e6843 with an empty HOME (2026-12-26), which ended
 in SIGNOFF PASS for both configurations.
 
 | Parameter (row) | Limit | Worst | At | Source | Run |
 |---|---|---|---|---|---|
 | Wake-up, en to integrator within 1 mV (wake) | ≤ 2.0 us | 0.486 us | ss_cold | extracted core | CI |
 | Integrator DC gain over the residue range (int_gain) | ≥ 40 dB | 44.45 dB | ff_hot | extracted core | CI |
-| Integrator settling to 0.1 % (int_settle) | ≤ 400 ns | 350.5 ns | ss_cold | extracted core | CI |
+| Integrator settling to 0.1 % (int_settle) | ≤ 400 ns | 351.3 ns | ss_cold | extracted core | CI |
 | Phase margin of the integrating loop (int_stability) | ≥ 60 deg | 69.8 deg | ss_cold | extracted core | CI |
-| Start-up from a supply ramp (startup) | ≤ 2.0 us | 0.733 us | ss_cold | extracted core | CI |
+| Start-up from a supply ramp (startup) | ≤ 2.0 us | 0.734 us | ss_cold | extracted core | CI |
 | Ones-density against mu, 128 cycles, 0/35/70 C (density) | ≤ 0.012 | 0.0048 | ss_cold, 0 C | transistors | CI |
 | The same with mismatch, five samples (density_mismatch) | ≤ 0.012 | 0.0063 | tt, 70 C, sample 3 | transistors | CI |
 | One 1024-cycle conversion at 27 C, from the counter (conversion) | ≤ 0.012 | 0.00055 (code 435) | tt | transistors | CI |
-| Supply power converting at 1 MHz (conv_power) | ≤ 60 uW | 36.66 uW | tt, 1.8 V, 27 C | transistors, logic as kit cells | CI |
-| Power-down current, clock running (pd_current) | ≤ 50 nA | 19.4 nA | tt, 27 C | transistors, logic as kit cells | CI |
-| Power-down current at 70 C, stretch (pd_current_fast) | ≤ 200 nA | 272 nA, missed | ff_hot | transistors, logic as kit cells | CI |
-| Temperature error after trim, 0 to 70 C, 1024 cycles (temp_error) | ±2.0 C | 0.51 C | ss_cold, sample 8 | model | CI |
-| Temperature error, nominal transfer, no trim (temp_error_untrimmed) | printed | 3.81 C | ff_hot, sample 12 | model | CI |
+| Supply power converting at 1 MHz (conv_power) | ≤ 60 uW | 36.61 uW | tt, 1.8 V, 27 C | transistors, logic as kit cells | CI |
+| Power-down current, clock running (pd_current) | ≤ 50 nA | 17.2 nA | tt, 27 C | transistors, logic as kit cells | CI |
+| Power-down current at 70 C, stretch (pd_current_fast) | ≤ 200 nA | 77.0 nA | ff_hot | transistors, logic as kit cells | CI |
+| Temperature error after trim, 0 to 70 C, 1024 cycles (temp_error) | ±2.0 C | 0.62 C | ss_cold, sample 8 | model | CI |
+| Temperature error, nominal transfer, no trim (temp_error_untrimmed) | printed | 3.78 C | ff_hot, sample 12 | model | CI |
 | Model against transistors, ones in 128 cycles (model_agreement) | ≤ 2 counts | 0 counts | tt, 0/35/70 C | model and transistors | CI |
 | Logic testbench around the model (logic_bench) | 0 failures | 0 | RTL | Icarus | CI |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | RTL | Icarus | CI |
@@ -127,15 +127,15 @@ A reading is r = (4·code + frac)/4096. With r10 and r60 the trim readings,
     T = 10 C + 50 C · (r - r10) / (r60 - r10)
 
 turns any later reading, at any osr, into degrees. A nominal part reads r10 = 0.40234 and
-r60 = 0.46924 (the model fitted to tt at 1.8 V without mismatch, model/nominal.args), about
-0.00134 of full scale, or 1.37 codes at 1024 cycles, per kelvin. Used without trim, those two
+r60 = 0.46899 (the model fitted to tt at 1.8 V without mismatch, model/nominal.args), about
+0.00133 of full scale, or 1.37 codes at 1024 cycles, per kelvin. Used without trim, those two
 numbers give the untrimmed error.
 
 | Corner | Samples | After trim, worst | Nominal transfer, no trim, worst |
 |---|---|---|---|
-| tt | 12 | 0.49 C | 3.08 C |
-| ss_cold | 12 | 0.51 C | 2.76 C |
-| ff_hot | 12 | 0.45 C | 3.81 C |
+| tt | 12 | 0.51 C | 3.18 C |
+| ss_cold | 12 | 0.62 C | 2.68 C |
+| ff_hot | 12 | 0.49 C | 3.78 C |
 
 ![Error against temperature, every corner and sample](temperature_error.png)
 
@@ -149,12 +149,12 @@ every corner and sample, 0 to 70 C every 2.5 C, model:
 
 | osr | Cycles | Conversion time | Worst error after trim |
 |---|---|---|---|
-| 0 | 128 | 133 us | 4.28 C |
-| 1 | 256 | 261 us | 2.04 C |
-| 2 | 512 | 517 us | 1.00 C |
-| 3 | 1024 | 1029 us | 0.51 C |
+| 0 | 128 | 133 us | 4.34 C |
+| 1 | 256 | 261 us | 2.15 C |
+| 2 | 512 | 517 us | 1.03 C |
+| 3 | 1024 | 1029 us | 0.62 C |
 | 4 | 2048 | 2053 us | 0.33 C |
-| 5 | 4096 | 4101 us | 0.22 C |
+| 5 | 4096 | 4101 us | 0.31 C |
 
 At 128 and 256 cycles quantisation alone exceeds 2.0 C, so the ±2.0 C limit is claimed at 1024
 cycles and longer. The shorter settings serve fast, coarse readings.
@@ -167,13 +167,15 @@ fitted to tt block runs at each supply (`signoff sim` of the model_error bench a
 
 | vdd | Shift, model, 0 to 70 C | Transistors, code at 27 C (1024 cycles) |
 |---|---|---|
-| 1.62 V | -0.91 to -0.73 C | 434, or -0.73 C |
+| 1.62 V | -0.92 to -0.73 C | 434, or -0.73 C |
 | 1.8 V | 0 | 435 |
-| 1.98 V | +0.55 to +0.91 C | 436, or +0.73 C |
+| 1.98 V | +0.73 to +0.92 C | 436, or +0.73 C |
 
 One conversion of the whole circuit on transistors at each end of the range (`signoff sim` of the
 convert bench at tt and 27 C, 2026-12-26; the 1.8 V code is CI's) moves by one code each way, as
-the model says. The model's shift moves in steps of the 4096-cycle reading, about 0.18 C. Trim
+the model says. Those two conversions ran with every sampler MOSFET at 0.18 um (commit 23a4955),
+one step before the bottom-plate switches went back to 0.15 um. With all of them at 0.15 um the
+same two runs read the same codes, 434 and 436. The model's shift moves in steps of the 4096-cycle reading, about 0.18 C. Trim
 at the supply the part runs from where that shift matters.
 
 ![Reading's shift across the supply range](supply_shift.png)
@@ -182,15 +184,15 @@ at the supply the part runs from where that shift matters.
 
 | Parameter | Value | At | Source |
 |---|---|---|---|
-| Supply power while converting | 36.66 uW | tt, 1.8 V, 27 C | transistors, CI |
-| Energy of one 1024-cycle conversion | 37.7 nJ | tt | 36.66 uW over 1029 us |
-| Energy of one 128-cycle conversion | 4.9 nJ | tt | 36.66 uW over 133 us |
+| Supply power while converting | 36.61 uW | tt, 1.8 V, 27 C | transistors, CI |
+| Energy of one 1024-cycle conversion | 37.7 nJ | tt | 36.61 uW over 1029 us |
+| Energy of one 128-cycle conversion | 4.9 nJ | tt | 36.61 uW over 133 us |
 | Wake-up, en to integrator within 1 mV | 0.49 us | ss_cold | extracted core, CI |
-| Sleep current, clock running | 19.4 nA | tt, 27 C | transistors, CI |
-| Sleep current, clock running | 272 nA | ff_hot, 70 C | transistors, CI |
+| Sleep current, clock running | 17.2 nA | tt, 27 C | transistors, CI |
+| Sleep current, clock running | 77.0 nA | ff_hot, 70 C | transistors, CI |
 
-The sleep current at the fast corner and 70 C misses the stretch goal of 200 nA, mostly through
-the standard-threshold gates of the sampler.
+The sampler's gates are 0.18 um long rather than 0.15 um, which keeps their leakage at the fast
+corner and 70 C to about 10 nA.
 
 ## Noise
 

@@ -602,8 +602,10 @@ much of the gain on their own. The fault stays in signoff/pending (fault-model).
   about 204 nA flowed in the sampler's gates (doc/attempts, "pd_current_fast, attempt 1").
 - Cause: subthreshold leakage of the sampler's 0.15 um standard-threshold MOSFETs, whose barrier
   the drain lowers most at the shortest channel. Each off device leaked 1 to 3 nA there.
-- Fix: every MOSFET of ut_sampler at L = 0.18 um, widths unchanged. The pdcurrent bench then read
-  77.0 nA at ff_hot (`signoff sim`, 2026-12-26), and hvt PMOS at 0.15 um read 68.4 nA but were
-  not kept, because they would slow the window's ramp at ss_cold. At the crossed corners the
-  settle, startup and wake benches and the density bench at 0 and 70 C read as before the change
-  (doc/crossings.md).
+- Fix: the sampler's gates at L = 0.18 um, widths unchanged. The pdcurrent bench then read
+  77.0 nA at ff_hot (`signoff sim`, 2026-12-26). hvt PMOS at 0.15 um read 68.4 nA but were not
+  kept, because they would slow the window's ramp at ss_cold.
+- Seen next: with the bottom-plate switches at 0.18 um too, int_settle read 379.1 ns at ss_cold
+  in the CI run of 23a4955, against 350.5 ns before, because the switch resistance adds to the
+  vbe nodes' recovery. The switches went back to 0.15 um: 351.3 ns at ss_cold and still 77.0 nA
+  at ff_hot, since in sleep no voltage lies across them.

@@ -7,8 +7,9 @@
 - Analysis: against 272 nA with the 0.15 um standard-threshold devices, both cut the sampler's
   share from about 204 nA to under 10 nA, so its leakage was subthreshold current at the shortest
   channel, where drain-induced barrier lowering is largest at ff and 70 C.
-- Kept: L = 0.18 um. The hvt PMOS would slow the window's 0.42/4 um ramp and every pull-up at
-  ss_cold and 1.62 V, where the window already takes 165 ns of the 500 ns half period, so it was
-  not run further. The longer channels slow the gates by about a fifth and leave the RC-timed
-  window as it was.
+- Kept: the gates at L = 0.18 um. The hvt PMOS would slow the window's 0.42/4 um ramp and every
+  pull-up at ss_cold and 1.62 V, where the window already takes 165 ns of the 500 ns half period,
+  so it was not run further. With the bottom-plate switches at 0.18 um as well, int_settle read
+  379.1 ns at ss_cold (CI run of 23a4955, limit 400 ns), so the switches stay at 0.15 um, which
+  reads 351.3 ns there and still 77.0 nA at ff_hot.
 - Verified on the circuit as kept: the whole of CI and the crossed corners (doc/crossings.md).
