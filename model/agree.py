@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -42,13 +40,7 @@ def whole_circuit(folder, header, netlist):
     (folder / "whole.sp").write_text("\n".join([title, f'.include "{header}"', f'.include "{netlist}"', body, ".end", ""]))
 
     (folder / "density.raw").unlink(missing_ok=True)
-    with open(folder / "whole.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "whole.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "whole.log").read_text(errors="replace")
-    failed = [line for line in text.splitlines()
-              if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted", line)]
-    if done.returncode != 0 or failed:
-        raise ModelError(f"ngspice failed on the whole circuit (exit {done.returncode}): {failed[:2]}")
+    fit.run_ngspice(folder, "whole.sp")
     return measure_density.count_ones(rawfile.read(folder / "density.raw"), CYCLES)
 
 

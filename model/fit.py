@@ -117,23 +117,27 @@ def deck(header, netlist):
     return "\n".join(lines) + "\n", "\n".join(gain) + "\n"
 
 
-def simulate(folder, header, netlist):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "blocks.sp"
-    loop, gain = deck(header, netlist)
-    path.write_text(loop)
-    (folder / "gain_circuit.sp").write_text(gain)
-    for stale in folder.glob("*.raw"):
-        stale.unlink()
-    with open(folder / "blocks.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "blocks.log").read_text(errors="replace")
-    failed = [line for line in text.splitlines()
+def run_ngspice(folder, deck):
+    """Run one deck in its folder with ngspice; any error line or a non-zero exit fails."""
+    log = Path(folder) / Path(deck).with_suffix(".log").name
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    failed = [line for line in log.read_text(errors="replace").splitlines()
               if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted"
                            r"|no such command|Undefined parameter|Unable to open", line)]
     if done.returncode != 0 or failed:
-        raise FitError(f"ngspice failed on {path} (exit {done.returncode}): {failed[:2]}")
+        raise FitError(f"ngspice failed on {Path(folder) / deck} (exit {done.returncode}): {failed[:2]}")
+
+
+def simulate(folder, header, netlist):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    loop, gain = deck(header, netlist)
+    (folder / "blocks.sp").write_text(loop)
+    (folder / "gain_circuit.sp").write_text(gain)
+    for stale in folder.glob("*.raw"):
+        stale.unlink()
+    run_ngspice(folder, "blocks.sp")
 
 
 # FRONT END
@@ -319,6 +323,13 @@ def read_args(path):
     return values
 
 
+def print_fit(fitted, checks):
+    for name in PARAMETERS:
+        print(f"{name} = {fitted[name]:.6g}")
+    for name, value in checks.items():
+        print(f"{name} = {value:.4g}")
+
+
 def run(folder, header, netlist):
     """Simulate the blocks and fit. Returns the parameters and the fit's own checks."""
     simulate(folder, header, netlist)
@@ -347,10 +358,7 @@ def main():
     except FitError as error:
         print(f"fit: {error}", file=sys.stderr)
         return 1
-    for name in PARAMETERS:
-        print(f"{name} = {fitted[name]:.6g}")
-    for name, value in checks.items():
-        print(f"{name} = {value:.4g}")
+    print_fit(fitted, checks)
     return 0
 
 

@@ -39,10 +39,7 @@ def main():
         print(f"error_{length}_c = {worst[setting]:.4f}")
     print(f"reading_10c = {low:.6f}")
     print(f"reading_60c = {high:.6f}")
-    for name in fit.PARAMETERS:
-        print(f"{name} = {fitted[name]:.6g}")
-    for name, value in checks.items():
-        print(f"{name} = {value:.4g}")
+    fit.print_fit(fitted, checks)
     return 0
 
 

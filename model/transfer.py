@@ -5,6 +5,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+import fit
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT_VERILOG = ("sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v",
                "sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v")
@@ -61,13 +63,7 @@ def convert(folder, arguments, jobs, name="jobs"):
     done = subprocess.run(["vvp", "-n", str(program), f"+jobs={job_file}", *arguments],
                           capture_output=True, text=True, timeout=600)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    results = []
-    for line in done.stdout.splitlines():
-        if line.startswith("conversion "):
-            fields = line.split()
-            if len(fields) != 6:
-                raise ModelError(f"garbled model output '{line}'")
-            results.append(Conversion(float(fields[1]), int(fields[2]), int(fields[3]), int(fields[4]), int(fields[5])))
+    results = parse_conversions(done.stdout)
     finished = re.search(r"^conversions = (\d+)$", done.stdout, re.M)
     if done.returncode != 0 or not finished or int(finished[1]) != len(jobs) or len(results) != len(jobs):
         raise ModelError(f"the model ran {len(results)} of {len(jobs)} conversions (exit {done.returncode}); "
@@ -75,13 +71,28 @@ def convert(folder, arguments, jobs, name="jobs"):
     return results
 
 
+def parse_conversions(text):
+    """The testbench's 'conversion T osr code frac ones' lines."""
+    results = []
+    for line in text.splitlines():
+        if line.startswith("conversion "):
+            fields = line.split()
+            try:
+                results.append(Conversion(float(fields[1]), *map(int, fields[2:6])))
+            except (ValueError, IndexError, TypeError):
+                raise ModelError(f"garbled model output '{line}'") from None
+            if len(fields) != 6:
+                raise ModelError(f"garbled model output '{line}'")
+    return results
+
+
 def read_arguments(path):
-    lines = [line.strip() for line in Path(path).read_text().splitlines()
-             if line.strip() and not line.startswith("#")]
-    for line in lines:
-        if not re.fullmatch(r"\+\w+=[-+.\deE]+", line):
-            raise ModelError(f"{path}: garbled line '{line[:60]}'")
-    return lines
+    """A fit's parameters as plusargs, read through the fit's own parser."""
+    try:
+        values = fit.read_args(path)
+    except fit.FitError as error:
+        raise ModelError(str(error)) from None
+    return [f"+{name}={value!r}" for name, value in values.items()]
 
 
 # TEMPERATURE FROM A READING

@@ -25,12 +25,7 @@ COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 
 
 def conversions(path):
-    results = []
-    for line in Path(path).read_text().splitlines():
-        if line.startswith("conversion "):
-            fields = line.split()
-            results.append(transfer.Conversion(float(fields[1]), int(fields[2]), int(fields[3]), int(fields[4]),
-                                               int(fields[5])))
+    results = transfer.parse_conversions(Path(path).read_text())
     if not results:
         raise SystemExit(f"{path}: no conversions")
     return results
