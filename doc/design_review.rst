@@ -62,14 +62,16 @@ test or run that covers it now.
        the budget summed to 1.93 K.
      - moderate
      - osr settings of 2048 and 4096 cycles with two more LSBs (frac) for the trim readings.
-     - The model and its error bench are not built yet (listed in signoff/pending).
+     - model_error bench: trim readings at 4096 cycles (osr = 5) at 10 and 60 C, then row
+       temp_error at 1024 cycles, for each corner and sample.
    * - 7
      - At 128 and 256 cycles quantisation alone exceeds 2.0 C, while temp_error judges 1024 cycles
        only.
      - moderate
-     - The limit is claimed at 1024 cycles and longer. The datasheet will give the model's error
-       at every osr setting.
-     - The model is not built yet (listed in signoff/pending).
+     - The limit is claimed at 1024 cycles and longer. The datasheet gives the model's error at
+       every osr setting.
+     - model_error bench prints the trimmed error at every osr setting (error_128_c to
+       error_4096_c); the datasheet's "Error at each conversion length" gives them.
    * - 8
      - The kit's pnp at 1.5 uA gives VBE of 0.794, 0.748 and 0.674 V at 0, 27 and 70 C, about
        90 mV above the first estimate, so the -Cu·VBE step left the residue window.

@@ -575,26 +575,33 @@ solves about 1170 equations for about 200 MOSFETs.
 
 ## A fault for the model
 
-The plan asks for a planted circuit slip that the fit carries into the model, so that temp_error
-or model_agreement fails. None was found. Each slip below was run with `signoff sim` of the
-model_error bench at 1.8 V on a patched copy (2026-12-26, extracted core where the layout was
-patched too), and the model's figures moved, but the two-point trim takes out every gain and
-offset error, and the model follows the transistors:
+The second circuit fault must be a slip that the fit carries into the model, so that temp_error
+or model_agreement fails. Each slip below was run with `signoff sim` of the model_error bench at
+1.8 V on a patched copy (2026-12-26, extracted core where the layout was patched too):
 
 | Slip | Model figure moved | temp_error, tt / ss_cold / ff_hot | model_agreement |
 |---|---|---|---|
 | input pair at L = 0.35 um, schematic and layout | gain_ref 140, threshold -86 mV | 0.82 / not run / 1.28 C | 1, 1, 1 counts |
 | NMOS cascode gate on vbp, schematic and layout | gain_ref 83 at ff_hot | 0.81 / 0.59 / 1.61 C | not run |
 | cascode bias nets swapped (the int_gain fault) | gain_ref 42, e2 -23 mV | 0.93 / 1.00 / 1.41 C | not run |
+| three of Cdv's units on Cv's node (bv) | alpha 1.65, cu_over_cint 0.341 | 1.74 / 1.63 / 1.81 C | not run |
+| four of Cdv's units on Cv's node (bv) | alpha 1.10, cu_over_cint 0.426 | 3.10 / 2.62 / 2.44 C | not run |
 
-These ran on the first fit deck (one ten-packet chain). The model itself was run with single
-parameters changed: with the amplifier gain at 40 the trimmed error stays near 1.4 C, and with
-alpha near 1 (Cdv of one unit) quantisation at 1024 cycles gives 1.8 to 3.0 C depending on the
-corner's other parameters. A Cdv written as one instance with m=10 is not such a slip here:
-ngspice applied the m of the kit's capacitor, and the fit read alpha of 9.6. Gain slips that
-the layout script can draw left 30 to 40 dB at ff_hot (input pair at 0.35 um, cascode widths
-cut tenfold, cascode gates on either bias or on a supply), because the long input devices keep
-much of the gain on their own. The fault stays in signoff/pending (fault-model).
+The first three ran on the first fit deck (one ten-packet chain), the last two on the present
+one, without mismatch. The gain slips moved the model, but the two-point trim takes out every gain
+and offset error, and the model follows the transistors. Gain slips that the layout script can
+draw left 30 to 40 dB at ff_hot, because the long input devices keep much of the gain on their
+own. A Cdv written as one instance with m=10 is no slip here either, since ngspice applied the m
+of the kit's capacitor and the fit read alpha of 9.6.
+
+A slip in the capacitor ratio does what the trim can't undo. With n of Cdv's units on bv, Cdv
+is 10 - n units and Cv is 1 + n, so the fit reads alpha near (10 - n)/(1 + n) and a VBE packet
+1 + n times larger. The model's transfer flattens, one code at 1024 cycles grows from 0.75 K to
+about 2 K at n = 4, and quantisation alone takes the trimmed error past 2.0 C at every corner.
+That slip is the planted fault cdv_plates_on_cv (four units, judged on temp_error). Three units
+were not enough at any corner without mismatch. The model's sweep with the nominal fit and alpha
+and cu_over_cint set by hand for n = 0 to 5 gave 0.43, 0.96, 1.25, 2.19, 2.50 and 2.97 C, close
+to the fitted runs.
 
 ## Sleep current at ff_hot and 70 C read 272 nA
 
