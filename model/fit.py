@@ -99,7 +99,11 @@ def deck(header, netlist):
 
     # The sampler and comparator have no clean DC state, so each point of a sweep with them in
     # the circuit needed gmin stepping. The integrator is swept on its own instead.
+    # The fine sweep keeps the 20 uV grid that starts 20 mV below the self-bias point, but runs
+    # only over the state range found by the 100 uV sweep and 0.3 mV beyond it, about 50 points
+    # of the grid's 2001 at a gain of 300.
     lines += ["", "* AMPLIFIER GAIN", "source gain_circuit.sp"]
+    top, bottom = STATE_RANGE[1], STATE_RANGE[0]
     for celsius in PACKET_TEMPERATURES:
         tag = f"{celsius:g}"
         lines += [f"option temp={tag}",
@@ -108,7 +112,13 @@ def deck(header, netlist):
                   "let lo = vg_coarse - 12m", "let hi = vg_coarse + 12m",
                   "dc vgain $&lo $&hi 100u",
                   "meas dc vg_bias when v(vo)=v(vg)",
-                  "let lo = vg_bias - 20m", "let hi = vg_bias + 20m",
+                  "meas dc vo_bias find v(vo) when v(vo)=v(vg)",
+                  f"let vo_top = vo_bias + {top:g}", f"let vo_bottom = vo_bias - {-bottom:g}",
+                  "meas dc vg_top when v(vo)=$&vo_top",
+                  "meas dc vg_bottom when v(vo)=$&vo_bottom",
+                  "let grid = vg_bias - 20m",
+                  "let lo = grid + 20u * floor((vg_top - 0.3m - grid) / 20u)",
+                  "let hi = grid + 20u * ceil((vg_bottom + 0.3m - grid) / 20u)",
                   "dc vgain $&lo $&hi 20u",
                   f"write gain_{tag}.raw v(vo) v(vg)"]
     lines += ["", "rusage", ".endc", ".end"]

@@ -603,6 +603,25 @@ were not enough at any corner without mismatch. The model's sweep with the nomin
 and cu_over_cint set by hand for n = 0 to 5 gave 0.43, 0.96, 1.25, 2.19, 2.50 and 2.97 C, close
 to the fitted runs.
 
+## The model's fault took CI to 52 minutes
+
+- Seen: the first CI run with cdv_plates_on_cv (`bash .ci/run` on a clean clone of commit
+  844cfc9, 2026-12-26) passed, and took 52 minutes on eight cores and 240 CPU-minutes. The spec
+  check took 2287 s, the faults check 791 s.
+- Cause: signoff gives each [[fault]] an equal share of the cores (eight cores over three faults,
+  two each) for the whole faults check. The two short faults ended within a minute, and the 36
+  model_error runs of cdv_plates_on_cv then ran two at a time for 13 minutes, on 38 s fits of
+  which 11.4 s were the gain sweeps: 2001 points at 20 uV a temperature, of which about 25 span
+  the state range.
+- Fix: swapped_cascode_bias, a slip in the integrator core alone, moved to the core's own
+  configuration (signoff/ut_integrator.toml), where int_gain on the extracted core catches it at
+  all three corners (31.2 to 34.1 dB, `signoff run signoff/ut_integrator.toml --only faults`,
+  2026-12-26). The model's fault then has four cores. The fit's fine gain sweep keeps its 20 uV
+  grid but runs only over the state range and 0.3 mV beyond it, found by the 100 uV sweep: the
+  gain sweeps fell from 11.4 to 1.7 s, and the fit at tt without mismatch gave every parameter
+  within 2e-9 of the full sweep (gain_ref 454.3984108 against 454.3984098). The two configurations
+  run side by side in .ci/run.
+
 ## Sleep current at ff_hot and 70 C read 272 nA
 
 - Seen: the stretch row pd_current_fast (max 200 nA at ff_hot and 70 C) read 272 nA, of which
