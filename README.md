@@ -71,11 +71,11 @@ gives the same figures for the team that integrates the IP.
 | logic_hold: worst hold slack, slow and fast, 5 % derate (flow) | min 0 ns | 0.157 ns | - | - | met, routed |
 | ut_integrator: DRC, LVS, int_gain on the extracted block (signoff/ut_integrator.toml) | 0 errors, match, min 40 dB | 52.25 dB | 53.00 dB | 44.45 dB | met |
 
-The three planted faults (swapped cascode bias, caught by int_gain; an input finger on the
-replica's drain in the layout, caught by LVS; the ones count on the rising clock edge, caught by
-logic_bench) were all caught. The fourth, a circuit slip that the fit carries into the model far
-enough to fail temp_error or model_agreement, is not planted: no slip tried moved the trimmed
-error past 1.61 C (signoff/pending, fault-model, and doc/attempts).
+The four planted faults were all caught: the cascode bias nets swapped in the core's schematic
+and layout alike, by int_gain on the extracted core (signoff/ut_integrator.toml); an input finger
+on the replica's drain in the layout, by LVS; four of Cdv's ten unit capacitors with their bottom
+plates on Cv's node, which the fit carries into the model as an alpha near 1.1, by temp_error;
+and the ones count on the rising clock edge, by logic_bench.
 
 That CI run took 41 minutes on eight cores, and its processes used 185 CPU-minutes. Up to eight
 runs at the crossed corners shared the machine for its first 16 minutes, so both figures read

@@ -621,6 +621,14 @@ to the fitted runs.
   gain sweeps fell from 11.4 to 1.7 s, and the fit at tt without mismatch gave every parameter
   within 2e-9 of the full sweep (gain_ref 454.3984108 against 454.3984098). The two configurations
   run side by side in .ci/run.
+- Seen again: with those changes the CI run of 2ddc041 passed in 44 minutes 44 s, with 2366 s of
+  spec check and 297 s of faults check (36 fits four at a time). The conversion, which sets the
+  spec check's length, started 9.8 minutes in, behind the 34 runs of the rows ahead of it, and
+  took 1778 s of analysis against 1555 s in the CI run of 81e6843.
+- Fix: the fault is judged on an own row, temp_error_nominal: the same bench, figure and limit as
+  temp_error, at each corner without mismatch, three fits in place of 36. On a patched copy those
+  three read 3.10, 2.62 and 2.44 C at tt, ss_cold and ff_hot (attempt 4 of the fault, in
+  doc/attempts). temp_error itself caught the fault in the CI run of 844cfc9.
 
 ## Sleep current at ff_hot and 70 C read 272 nA
 
