@@ -38,7 +38,7 @@ sky130_fd_sc_hd by Yosys.
 
 ## Results
 
-Every figure below is from the sign-off run of `bash .ci/run` on a clean clone of commit 81e6843
+Every figure below is from the sign-off run of `bash .ci/run` on a clean clone of commit da3c4d2
 with an empty HOME (2026-12-26, reltol 1e-4, gear integration), which ended in SIGNOFF PASS for
 ulutherm and for ut_integrator. The integrator core is drawn: every row that holds it simulates
 its extracted netlist (Magic, capacitance only) with the other blocks on the schematic
@@ -63,6 +63,7 @@ gives the same figures for the team that integrates the IP.
 | pd_current_fast, stretch: power-down at 70 C (pdcurrent) | max 200 nA | - | - | 77.0 nA | met |
 | temp_error: after a trim at 10 and 60 C, 0 to 70 C, 1.8 V, 12 samples a corner (model_error) | max 2.0 C | 0.51 C | 0.62 C (sample 8) | 0.49 C | met, model |
 | temp_error_untrimmed, stretch: the nominal transfer, no trim (model_error) | printed | 3.18 C | 2.68 C | 3.78 C (sample 12) | printed, model |
+| temp_error_nominal, own row: temp_error at each corner without mismatch (model_error) | max 2.0 C | 0.43 C | 0.37 C | 0.49 C | met, model |
 | model_agreement: ones in 128 cycles, model against transistors, 0, 35 and 70 C (agree) | max 2 counts | 0, 0, 0 | - | - | met |
 | logic_bench: failed checks of the testbench around the model (logic) | 0 | 0 | - | - | met, RTL in Icarus |
 | logic_reset: unknown outputs after reset (logic) | 0 | 0 | - | - | met, RTL in Icarus |
@@ -74,17 +75,18 @@ gives the same figures for the team that integrates the IP.
 The four planted faults were all caught: the cascode bias nets swapped in the core's schematic
 and layout alike, by int_gain on the extracted core (signoff/ut_integrator.toml); an input finger
 on the replica's drain in the layout, by LVS; four of Cdv's ten unit capacitors with their bottom
-plates on Cv's node, which the fit carries into the model as an alpha near 1.1, by temp_error;
-and the ones count on the rising clock edge, by logic_bench.
+plates on Cv's node, which the fit carries into the model as an alpha near 1.1, by
+temp_error_nominal (3.10, 2.62 and 2.44 C at tt, ss_cold and ff_hot; temp_error itself caught it
+in the CI run of 844cfc9); and the ones count on the rising clock edge, by logic_bench.
 
-That CI run took 41 minutes on eight cores, and its processes used 185 CPU-minutes. Up to eight
-runs at the crossed corners shared the machine for its first 16 minutes, so both figures read
-somewhat high. The conversion took 1555 s of ngspice analysis and set the wall time. The 36 fits
-of model_error take 30 to 45 s each and the three agree runs about 250 s each. Both figures are
-over the aims of 30 minutes and 100 CPU-minutes (pending row sim-speed). The whole circuit takes
-about 660 accepted time points a clock cycle at tt (design notes, "Time points a cycle"). At the
-crossed corners of benches/crossings.toml every row that applies there held; the sampler's
-benches were run again there after its gates went to 0.18 um ("Crossed corners", in doc/).
+That CI run took 38 minutes on eight cores, and its processes used 204 CPU-minutes. The
+conversion took 1620 s of ngspice analysis and set the wall time; it starts about ten minutes in,
+behind the 34 runs of the rows listed before it. The 39 model_error runs (fit and conversions) took 29 to 37 s each
+and the three agree runs 242 to 254 s each. Both figures are over the aims of 30 minutes and 100
+CPU-minutes (pending row sim-speed). The whole circuit takes about 660 accepted time points a
+clock cycle at tt (design notes, "Time points a cycle"). At the crossed corners of
+benches/crossings.toml every row that applies there held; the sampler's benches were run again
+there after its gates went to 0.18 um ("Crossed corners", in doc/).
 
 ## Blocks
 

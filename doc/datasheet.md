@@ -87,7 +87,7 @@ transistors, high resistors and capacitors, 1.62 V, 0 C) and ff_hot (fast, low p
 70 C), with a fixed-seed mismatch run where the row has samples. The integrator core is simulated
 from its drawn layout (Magic, capacitance only) in every row that holds it, and the other blocks
 on the schematic, with junction areas and estimated wire loads. "CI" is the sign-off run of
-`bash .ci/run` on a clean clone of commit 81e6843 with an empty HOME (2026-12-26), which ended
+`bash .ci/run` on a clean clone of commit da3c4d2 with an empty HOME (2026-12-26), which ended
 in SIGNOFF PASS for both configurations.
 
 | Parameter (row) | Limit | Worst | At | Source | Run |
@@ -105,6 +105,7 @@ in SIGNOFF PASS for both configurations.
 | Power-down current at 70 C, stretch (pd_current_fast) | ≤ 200 nA | 77.0 nA | ff_hot | transistors, logic as kit cells | CI |
 | Temperature error after trim, 0 to 70 C, 1024 cycles (temp_error) | ±2.0 C | 0.62 C | ss_cold, sample 8 | model | CI |
 | Temperature error, nominal transfer, no trim (temp_error_untrimmed) | printed | 3.78 C | ff_hot, sample 12 | model | CI |
+| Temperature error after trim, each corner without mismatch (temp_error_nominal, own row) | ±2.0 C | 0.49 C | ff_hot | model | CI |
 | Model against transistors, ones in 128 cycles (model_agreement) | ≤ 2 counts | 0 counts | tt, 0/35/70 C | model and transistors | CI |
 | Logic testbench around the model (logic_bench) | 0 failures | 0 | RTL | Icarus | CI |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | RTL | Icarus | CI |

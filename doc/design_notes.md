@@ -598,7 +598,8 @@ A slip in the capacitor ratio does what the trim can't undo. With n of Cdv's uni
 is 10 - n units and Cv is 1 + n, so the fit reads alpha near (10 - n)/(1 + n) and a VBE packet
 1 + n times larger. The model's transfer flattens, one code at 1024 cycles grows from 0.75 K to
 about 2 K at n = 4, and quantisation alone takes the trimmed error past 2.0 C at every corner.
-That slip is the planted fault cdv_plates_on_cv (four units, judged on temp_error). Three units
+That slip is the planted fault cdv_plates_on_cv (four units, judged on temp_error_nominal,
+the same bench and limit without mismatch; see "The model's fault took CI to 52 minutes"). Three units
 were not enough at any corner without mismatch. The model's sweep with the nominal fit and alpha
 and cu_over_cint set by hand for n = 0 to 5 gave 0.43, 0.96, 1.25, 2.19, 2.50 and 2.97 C, close
 to the fitted runs.
@@ -627,8 +628,11 @@ to the fitted runs.
   took 1778 s of analysis against 1555 s in the CI run of 81e6843.
 - Fix: the fault is judged on an own row, temp_error_nominal: the same bench, figure and limit as
   temp_error, at each corner without mismatch, three fits in place of 36. On a patched copy those
-  three read 3.10, 2.62 and 2.44 C at tt, ss_cold and ff_hot (attempt 4 of the fault, in
-  doc/attempts). temp_error itself caught the fault in the CI run of 844cfc9.
+  three read 3.10, 2.62 and 2.44 C at tt, ss_cold and ff_hot (the fault's fourth recorded
+  attempt). temp_error itself caught the fault in the CI run of 844cfc9.
+- Result: the CI run of da3c4d2 passed in 37 minutes 56 s and 204 CPU-minutes, with 2220 s of
+  spec check and 35 s of faults check; temp_error_nominal caught the fault at all three corners
+  (2.44 to 3.10 C).
 
 ## Sleep current at ff_hot and 70 C read 272 nA
 

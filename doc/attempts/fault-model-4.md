@@ -9,5 +9,7 @@
   --samples 0` on patched copies (schematic sampler, extracted integrator core).
 - Figures: n = 3 read alpha 1.65 and temp_error 1.74, 1.63 and 1.81 C at tt, ss_cold and ff_hot.
   n = 4 read alpha 1.10 and temp_error 3.10, 2.62 and 2.44 C.
-- Result: n = 4 is the planted fault cdv_plates_on_cv (tests/faults/cdv_plates_on_cv.patch),
-  judged on temp_error, and the pending row fault-model is closed.
+- Result: n = 4 is the planted fault cdv_plates_on_cv (tests/faults/cdv_plates_on_cv.patch).
+  temp_error caught it in the CI run of 844cfc9 (2026-12-26). It is judged on the own row
+  temp_error_nominal, the same bench and limit at each corner without mismatch, so that its
+  three fits stand in for 36 within CI's time. The pending row fault-model is closed.
