@@ -81,8 +81,8 @@ in the CI run of 844cfc9); and the ones count on the rising clock edge, by logic
 
 That CI run took 38 minutes on eight cores, and its processes used 204 CPU-minutes. The
 conversion took 1620 s of ngspice analysis and set the wall time; it starts about ten minutes in,
-behind the 34 runs of the rows listed before it. The 39 model_error runs (fit and conversions) took 29 to 37 s each
-and the three agree runs 242 to 254 s each. Both figures are over the aims of 30 minutes and 100
+behind the 34 runs of the rows listed before it. The 39 model_error runs (fit and conversions)
+took 29 to 37 s each and the three agree runs 242 to 254 s each. Both figures are over the aims of 30 minutes and 100
 CPU-minutes (pending row sim-speed). The whole circuit takes about 660 accepted time points a
 clock cycle at tt (design notes, "Time points a cycle"). At the crossed corners of
 benches/crossings.toml every row that applies there held; the sampler's benches were run again
