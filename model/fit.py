@@ -103,7 +103,7 @@ def deck(header, netlist):
     # only over the state range found by the 100 uV sweep and 0.3 mV beyond it, about 50 points
     # of the grid's 2001 at a gain of 300.
     lines += ["", "* AMPLIFIER GAIN", "source gain_circuit.sp"]
-    top, bottom = STATE_RANGE[1], STATE_RANGE[0]
+    bottom, top = STATE_RANGE
     for celsius in PACKET_TEMPERATURES:
         tag = f"{celsius:g}"
         lines += [f"option temp={tag}",
@@ -113,7 +113,7 @@ def deck(header, netlist):
                   "dc vgain $&lo $&hi 100u",
                   "meas dc vg_bias when v(vo)=v(vg)",
                   "meas dc vo_bias find v(vo) when v(vo)=v(vg)",
-                  f"let vo_top = vo_bias + {top:g}", f"let vo_bottom = vo_bias - {-bottom:g}",
+                  f"let vo_top = vo_bias + ({top:g})", f"let vo_bottom = vo_bias + ({bottom:g})",
                   "meas dc vg_top when v(vo)=$&vo_top",
                   "meas dc vg_bottom when v(vo)=$&vo_bottom",
                   "let grid = vg_bias - 20m",

@@ -596,11 +596,11 @@ of the kit's capacitor and the fit read alpha of 9.6.
 
 A slip in the capacitor ratio does what the trim can't undo. With n of Cdv's units on bv, Cdv
 is 10 - n units and Cv is 1 + n, so the fit reads alpha near (10 - n)/(1 + n) and a VBE packet
-1 + n times larger. The model's transfer flattens, one code at 1024 cycles grows from 0.75 K to
-about 2 K at n = 4, and quantisation alone takes the trimmed error past 2.0 C at every corner.
-That slip is the planted fault cdv_plates_on_cv (four units, judged on temp_error_nominal,
-the same bench and limit without mismatch; see "The model's fault took CI to 52 minutes"). Three units
-were not enough at any corner without mismatch. The model's sweep with the nominal fit and alpha
+1 + n times larger. The model's transfer flattens, one code at 1024 cycles grows from 0.73 K to
+2.3 to 2.4 K at n = 4 (the fault's trim readings in the CI run of da3c4d2), and quantisation
+alone takes the trimmed error past 2.0 C at every corner. That slip is the planted fault
+cdv_plates_on_cv (four units, judged on temp_error_nominal, the same bench and limit without
+mismatch; see "The model's fault took CI to 52 minutes"). Three units were not enough at any corner without mismatch. The model's sweep with the nominal fit and alpha
 and cu_over_cint set by hand for n = 0 to 5 gave 0.43, 0.96, 1.25, 2.19, 2.50 and 2.97 C, close
 to the fitted runs.
 
@@ -621,7 +621,8 @@ to the fitted runs.
   grid but runs only over the state range and 0.3 mV beyond it, found by the 100 uV sweep: the
   gain sweeps fell from 11.4 to 1.7 s, and the fit at tt without mismatch gave every parameter
   within 2e-9 of the full sweep (gain_ref 454.3984108 against 454.3984098). The two configurations
-  run side by side in .ci/run.
+  ran side by side in .ci/run for this run and the next; they run one after the other again,
+  since the core's takes about a minute.
 - Seen again: with those changes the CI run of 2ddc041 passed in 44 minutes 44 s, with 2366 s of
   spec check and 297 s of faults check (36 fits four at a time). The conversion, which sets the
   spec check's length, started 9.8 minutes in, behind the 34 runs of the rows ahead of it, and
