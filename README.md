@@ -38,7 +38,7 @@ sky130_fd_sc_hd by Yosys.
 
 ## Results
 
-Every figure below is from the sign-off run of `bash .ci/run` on a clean clone of commit da3c4d2
+Every figure below is from the sign-off run of `bash .ci/run` on a clean clone of commit a191fa3
 with an empty HOME (2026-12-26, reltol 1e-4, gear integration), which ended in SIGNOFF PASS for
 ulutherm and for ut_integrator. The integrator core is drawn: every row that holds it simulates
 its extracted netlist (Magic, capacitance only) with the other blocks on the schematic
@@ -79,11 +79,11 @@ plates on Cv's node, which the fit carries into the model as an alpha near 1.1, 
 temp_error_nominal (3.10, 2.62 and 2.44 C at tt, ss_cold and ff_hot; temp_error itself caught it
 in the CI run of 844cfc9); and the ones count on the rising clock edge, by logic_bench.
 
-That CI run took 38 minutes on eight cores, and its processes used 204 CPU-minutes. The
-conversion took 1620 s of ngspice analysis and set the wall time; it starts about ten minutes in,
+That CI run took 37 minutes on eight cores, and its processes used 198 CPU-minutes. The
+conversion took 1575 s of ngspice analysis and set the wall time; it starts about ten minutes in,
 behind the 34 runs of the rows listed before it. The 39 model_error runs (fit and conversions)
-took 29 to 37 s each and the three agree runs 242 to 254 s each. Both figures are over the aims of 30 minutes and 100
-CPU-minutes (pending row sim-speed). The whole circuit takes about 660 accepted time points a
+took 28 to 35 s each and the three agree runs 237 to 245 s each. Both figures are over the aims
+of 30 minutes and 100 CPU-minutes (pending row sim-speed). The whole circuit takes about 660 accepted time points a
 clock cycle at tt (design notes, "Time points a cycle"). At the crossed corners of
 benches/crossings.toml every row that applies there held; the sampler's benches were run again
 there after its gates went to 0.18 um ("Crossed corners", in doc/).

@@ -87,7 +87,7 @@ transistors, high resistors and capacitors, 1.62 V, 0 C) and ff_hot (fast, low p
 70 C), with a fixed-seed mismatch run where the row has samples. The integrator core is simulated
 from its drawn layout (Magic, capacitance only) in every row that holds it, and the other blocks
 on the schematic, with junction areas and estimated wire loads. "CI" is the sign-off run of
-`bash .ci/run` on a clean clone of commit da3c4d2 with an empty HOME (2026-12-26), which ended
+`bash .ci/run` on a clean clone of commit a191fa3 with an empty HOME (2026-12-26), which ended
 in SIGNOFF PASS for both configurations.
 
 | Parameter (row) | Limit | Worst | At | Source | Run |

@@ -634,6 +634,8 @@ to the fitted runs.
 - Result: the CI run of da3c4d2 passed in 37 minutes 56 s and 204 CPU-minutes, with 2220 s of
   spec check and 35 s of faults check; temp_error_nominal caught the fault at all three corners
   (2.44 to 3.10 C).
+- The CI run of a191fa3, with the configurations one after the other again, passed in 36
+  minutes 55 s and 198 CPU-minutes (2126 s of spec check, 35 s of faults check).
 
 ## Sleep current at ff_hot and 70 C read 272 nA
 
