@@ -7,10 +7,12 @@ vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 
 * CONTROLS
+* The clock's last kit inverter runs from the IP's own supply, so the charge that the clk pin takes
+* at each edge is in the figure, with the inverter's own switching charge on top of it.
 vclk clk0 0 pulse(0 {vdd} 0.5u 0.2n 0.2n 0.5u 1u)
 rclk clk0 clkin 1k
 xclk clkin 0 0 vdrv vdrv clkb sky130_fd_sc_hd__inv_1
-xclk2 clkb 0 0 vdrv vdrv clk sky130_fd_sc_hd__inv_1
+xclk2 clkb 0 0 vdd vdd clk sky130_fd_sc_hd__inv_1
 ven en 0 0
 vrstn rstn 0 {vdd}
 

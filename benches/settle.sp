@@ -24,10 +24,9 @@ xsmp vdd 0 clk pd rst bs bsb vbe1 vbe8 vg az azb oe oeb cclk ut_sampler
 xint vdda_int vdd 0 vg vo vm az azb oe oeb ut_integrator
 xcmp vdd 0 vo vm cclk pd q qb ut_comparator
 
-* WIRE LOADS
-cw_vbe1 vbe1 0 20f
-cw_vbe8 vbe8 0 20f
-cw_cclk cclk 0 10f
+* ROUTES
+.include ip/ulutherm_afe.sp
+xrt 0 vbe1 vbe8 vg vo vm az azb oe oeb cclk bs bsb pd vdda_fe vdda_int ut_routes
 
 * SAVED VECTORS
 .save v(clk) v(vo) v(cclk) v(oe) v(az)

@@ -51,23 +51,14 @@ xref vdd vdd 0 gateref voref vmref lo hi lo hi ut_integrator
 fload vo 0 vfb 1
 fback vo 0 vref -1
 
-* WIRE LOADS
-* as in ulutherm_afe
-cw_vbe1 vbe1 0 20f
-cw_vbe8 vbe8 0 20f
-cw_vg ret 0 3f
-cw_vo vo 0 8f
-cw_vm vm 0 5f
-cw_az az 0 10f
-cw_azb azb 0 10f
-cw_oe oe 0 10f
-cw_oeb oeb 0 10f
-cw_cclk cclk 0 10f
-cw_bs bs 0 10f
-cw_bsb bsb 0 10f
-cw_pd pd 0 15f
-cw_fe vdda_fe 0 10f
-cw_int vdda_int 0 20f
+* ROUTES
+* the estimated route loads of ulutherm_afe, with vg's on the return node
+.include ip/ulutherm_afe.sp
+xrt 0 vbe1 vbe8 ret vo vm az azb oe oeb cclk bs bsb pd vdda_fe vdda_int ut_routes
+
+* The reset latch is bistable with its gate shut, and left to itself the operating point put it at
+* mid-supply at tt, where the transient stopped at the first clk edge. It starts released, as rst.
+.ic v(xsmp.rstin)=0
 
 * ANALYSIS
 * An operating point of its own would leave the sampler's latches in either state (it put the

@@ -5,9 +5,8 @@
 * Gates take the smallest width that drives their load (n 0.42/0.18, p 0.84/0.18), so each
 * edge moves only a few femtofarads. Diffusions are 0.29 um long. The gates are 0.18 um long, not
 * the 0.15 um minimum, because in sleep at ff and 70 C the 0.15 um gates leaked about 200 nA and
-* the 0.18 um ones about 10 nA (doc/attempts, pd_current_fast). The bottom-plate switches stay at
-* 0.15 um: their resistance adds to the packets' settling at ss_cold, and in sleep no voltage lies
-* across them.
+* the 0.18 um ones about 10 nA (doc/attempts, pd_current_fast). The bottom-plate switches are
+* sized below; in sleep no voltage lies across them.
 
 * CLOCK GATE
 * pd stops the clock at the first gate. In sleep clk only toggles the gates of this NAND, and
@@ -42,56 +41,48 @@ xlaten1 late det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122
 xlaten2 late clkgb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * NON-OVERLAPPING PHASES
-* One ring of four phases. When clk falls: ph1c off, then azc off, then oec on, then ph2c on.
-* When late rises the order is reversed. The plates leave phi1 while S_az still holds vg, so
-* their switches' channel charge never reaches Cint. S_o and S_az wait for each other through two
-* inverters, the depth of their drivers. The ring runs in reset too, so the reset latch below
-* still opens.
-* oec = not late and not azc
-xoecp1 oec1 azcd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
+* One ring of four phases (bottom-plate sampling). When clk falls: S_az opens, then the phi1 plate
+* switches, then S_o closes, then the phi2 plate switches. Each step waits for the gate that drives
+* the step before it, not for a delay: ph1 is azb inverted, so the plates leave phi1 only once az and
+* azb have both switched and vg's charge is frozen. The plate switches' channel charge then stays
+* on the bottom plates, which phi2 drives to vbe1 or vbe8 again, so none reaches Cint. When late
+* rises the order is reversed: S_o opens, then the phi2 plate switches, then S_az closes, then the
+* phi1 plate switches. The ring's state follows late and rstl alone, one static state for each.
+* It runs in reset too, so the reset latch below still opens.
+xlatebp lateb late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xlatebn lateb late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* azc = late and not ph2c: S_az closes once the phi2 plate switches are off
+xazcp1 azc1 lateb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xazcp2 azc ph2c azc1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xazcn1 azc lateb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xazcn2 azc ph2c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xazcbp azcb azc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xazcbn azcb azc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* oec = not late and not ph1: S_o closes once the phi1 plate switches are off
+xoecp1 oec1 ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xoecp2 oec late oec1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xoecn1 oec azcd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoecn1 oec ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoecn2 oec late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoecbp oecb oec vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xoecbn oecb oec vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xoecdp oecd oecb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xoecdn oecd oecb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* ph2c = oec and not azc, once the phi1 plate switch is off
-xph2cp1 ph2c1 oecb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xph2cp2 ph2c2 azc ph2c1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xph2cp3 ph2c ph1 ph2c2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xph2cn1 ph2c oecb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xph2cn2 ph2c azc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xph2cn3 ph2c ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ph2c = not oeb and not ph1, from S_o's own PMOS gate: the plates move only once S_o is closed, and
+* when late rises they leave phi2 only once S_o is open, whatever load its gates carry
+xph2cp1 ph2c1 ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xph2cp2 ph2c oeb ph2c1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xph2cn1 ph2c ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xph2cn2 ph2c oeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xph2cbp ph2cb ph2c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xph2cbn ph2cb ph2c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* azc = not oec and not ph2c and (late or (ph1c and clk low))
-* The ph1c term only delays azc behind ph1c when clk falls. Masked by clkgb while clk is high, it
-* leaves the ring no phi1 state of its own before late rises: with ph1c alone the ring held
-* itself in phi1, and a 4.6 ns time step at ss_cold landed there 13 ns before late (design notes).
-xheldp1 held1 late vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xheldp2 held ph1c held1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xheldp3 held clkgb held1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xheldn1 held late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xheldn2 held ph1c heldn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xheldn3 heldn clkgb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xazcp1 azc1 oecd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xazcp2 azc2 held azc1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xazcp3 azc ph2c azc2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xazcn1 azc oecd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xazcn2 azc held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xazcn3 azc ph2c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xazcbp azcb azc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xazcbn azcb azc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xazcdp azcd azcb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xazcdn azcd azcb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* ph1c = clk high and azc: azc rises only after late, and ph1c falls with clk
-xph1cp1 ph1c1 clkgb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xph1cp2 ph1c azcb ph1c1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xph1cn1 ph1c clkgb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xph1cn2 ph1c azcb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xph1cbp ph1cb ph1c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xph1cbn ph1cb ph1c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* lat = clk high, azc and ph1: the latches below open only in phi1 with its plates connected, and
+* close first when clk falls. In reset ph1 is held, and lat follows late.
+xlatp1 lat1 clkgb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xlatp2 lat2 azcb lat1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xlatp3 lat ph1b lat2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xlatn1 lat clkgb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlatn2 lat azcb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlatn3 lat ph1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlatbp latb lat vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xlatbn latb lat vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * COMPARATOR CLOCK
 * cclk is a pulse of 9 to 28 ns from each rising clk edge, long enough for the StrongARM to
@@ -109,13 +100,13 @@ xcclkn1 cclk clkgb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.2
 xcclkn2 cclk cdly vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * RESET LATCH
-* Open only in ph1c, where reset forces nothing the ring does not already hold (S_az closed,
+* Open only in lat, where reset forces nothing the ring does not already hold (S_az closed,
 * S_o open, plates in phi1), so reset starts and ends without a glitch. pd sets it without a
 * clock. Static in both states: the hold gate closes the loop through rstl.
-xrsttn rst ph1c rstin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrsttp rst ph1cb rstin vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrsthn rstl ph1cb rstin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrsthp rstl ph1c rstin vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrsttn rst lat rstin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrsttp rst latb rstin vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrsthn rstl latb rstin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrsthp rstl lat rstin vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrstbp1 rstb1 rstin vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xrstbp2 rstlb pd rstb1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xrstbn1 rstlb rstin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -124,17 +115,17 @@ xrstlp rstl rstlb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.24
 xrstln rstl rstlb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * BS LATCH
-* Open only in ph1c, after the decision has settled and while the plates sit in phi1. Through
+* Open only in lat, after the decision has settled and while the plates sit in phi1. Through
 * phi2 and the next comparator window the plates are selected by bsl, which is driven by an
 * inverter through the hold gate, never left floating. An inverter isolates the comparator's
 * latch: fed straight from bs, the hold loop pulled q down through the input gate as it opened
 * and flipped the decision (design notes).
 xbsnp bsn bs vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xbsnn bsn bs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbsttn bsn ph1c bsin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbsttp bsn ph1cb bsin vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbsthn bslb ph1cb bsin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbsthp bslb ph1c bsin vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbsttn bsn lat bsin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbsttp bsn latb bsin vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbsthn bslb latb bsin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbsthp bslb lat bsin vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * bsl = not (bsin or pd), so sleep leaves the latch in a defined state
 xbslp1 bsl1 bsin vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xbslp2 bsl pd bsl1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
@@ -148,7 +139,7 @@ xbsbn bsbload bsb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.12
 
 * SWITCH DRIVERS
 * Reset closes S_az and S_o together and holds the plates in phi1: oe = oec or rstl,
-* az = azc or rstl, ph1 = ph1c or rstl. Left floating through sleep, the plates followed vg up at
+* az = azc or rstl, and ph1 follows az. Left floating through sleep, the plates followed vg up at
 * wake and kicked it by 0.4 V when they first met vbe1 (design notes).
 xoep1 oe oecb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xoep2 oe rstlb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -164,16 +155,23 @@ xazn2 azn rstlb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 
 xazbp azb az vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xazbn azb az vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-xph1p1 ph1 ph1cb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xph1p2 ph1 rstlb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xph1n1 ph1 ph1cb ph1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xph1n2 ph1n rstlb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ph1 = not azb, which is az delayed: in reset and sleep az is held, and so is ph1
+xph1p ph1 azb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xph1n ph1 azb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xph1bp ph1b ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xph1bn ph1b ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * PLATE SELECTION
-* Cdv to vbe1 in phi1 and to vbe8 for bs = 0. For bs = 1 Cdv floats, which moves no charge, and
-* keeps its 530 fF off vbe1 while Cv draws its packet from that node.
+* Cdv on vbe1 in phi1, to vbe8 for bs = 0, and left on vbe1 for bs = 1. No plate floats in phi2: a
+* floating plate would keep its switch's turn-off charge and hand it to Cint. Cv on vss in phi1 and
+* for bs = 0, to vbe1 for bs = 1.
+* sdv1 = ph1 or bsl: Cdv's vbe1 switch stays closed across the edge for bs = 1
+xsdv1p1 sdv1 ph1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsdv1p2 sdv1 bslb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsdv1n1 sdv1 ph1b sdv1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsdv1n2 sdv1n bslb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsdv1bp sdv1b sdv1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsdv1bn sdv1b sdv1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * sdv8 = ph2c and not bsl and not rstl
 xsdv8p1 sdv81 ph2cb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xsdv8p2 sdv82 bsl sdv81 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
@@ -192,20 +190,24 @@ xsv1n2 sv1 bslb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 
 xsv1n3 sv1 rstl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsv1bp sv1b sv1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsv1bn sv1b sv1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* sv0 = ph1 or sdv8: Cv on vss in phi1 and for bs = 0
+* sv0 = ph1 or not bsl: Cv's vss switch stays closed across the edge for bs = 0
 xsv0p1 sv0 ph1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xsv0p2 sv0 sdv8b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsv0p2 sv0 bsl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsv0n1 sv0 ph1b sv0n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsv0n2 sv0n sdv8b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsv0n2 sv0n bsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * BOTTOM-PLATE SWITCHES
-* transmission gates on the vbe nodes, which sit near 0.8 V; about 3 kohm, under 2 ns against Cdv
-xmdv1n vbe1 ph1 bdv vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdv1p vbe1 ph1b bdv vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdv8n vbe8 sdv8 bdv vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdv8p vbe8 sdv8b bdv vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmv1n vbe1 sv1 bv vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmv1p vbe1 sv1b bv vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* LVT transmission gates at L = 0.35 um on the vbe nodes, which sit near 0.8 V, about mid-supply at
+* 1.62 V. Standard-threshold gates of 1/0.15 and 2/0.15 um had so little overdrive there at ss_cold
+* that the -VBE packet, with Cdv held on vbe1, settled in 473 ns (design notes). With bottom-plate
+* sampling their channel charge stays on the bottom plates, so Cdv's gates are made 3 and 6 um wide
+* at no cost in accuracy. Cv's vss switch has the full supply on its gate.
+xmdv1n vbe1 sdv1 bdv vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdv1p vbe1 sdv1b bdv vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmdv8n vbe8 sdv8 bdv vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdv8p vbe8 sdv8b bdv vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmv1n vbe1 sv1 bv vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmv1p vbe1 sv1b bv vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmv0n bv sv0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * SAMPLING CAPACITORS
