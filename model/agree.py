@@ -3,6 +3,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 import fit
 import transfer
 from transfer import ModelError
@@ -41,7 +43,8 @@ def whole_circuit(folder, header, netlist):
 
     (folder / "density.raw").unlink(missing_ok=True)
     fit.run_ngspice(folder, "whole.sp")
-    return measure_density.count_ones(rawfile.read(folder / "density.raw"), CYCLES)
+    raw = rawfile.read(folder / "density.raw")
+    return measure_density.decision_bits(raw, CYCLES), measure_density.states(raw, CYCLES, "vo", "xafe.vg")
 
 
 def main():
@@ -55,14 +58,22 @@ def main():
         fitted, checks = fit.run(folder / "fit", header, netlist)
         arguments = transfer.read_arguments(folder / "fit/model.args")
         model = transfer.convert(folder, arguments, [(temperature, 0)])[0]
-        transistors = whole_circuit(folder, header, netlist)
+        bits, states = whole_circuit(folder, header, netlist)
+        # The model's states along the transistors' own bits
+        replayed = transfer.model_states(folder, arguments, bits, temperature)
     except (fit.FitError, ModelError, rawfile.RawFileError, rawfile.MeasurementError, KeyError, ValueError) as error:
         print(f"agree: {error}", file=sys.stderr)
         return 1
 
+    transistors = int(np.count_nonzero(bits))
+    difference = np.abs(np.array(replayed) - states) * 1e3
+    worst = int(np.argmax(difference))
     print(f"count_diff = {abs(model.ones - transistors)}")
     print(f"ones_model = {model.ones}")
     print(f"ones_transistors = {transistors}")
+    print(f"state_diff_mv = {difference[worst]:.4f}")
+    print(f"state_diff_cycle = {worst}")
+    print(f"state_rms_mv = {float(np.sqrt(np.mean(difference ** 2))):.4f}")
     print(f"code_model = {model.code}")
     for name in ("alpha", "cu_over_cint", "e1", "e2", "gain_ref", "threshold"):
         print(f"{name} = {fitted[name]:.6g}")

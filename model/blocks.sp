@@ -6,7 +6,10 @@
 
 * SUPPLY AND CLOCK
 vdd vdd 0 {vdd}
-vclk clk0 0 pulse(0 {vdd} 0.5u 0.2n 0.2n 0.5u 1u)
+* clk is high from the start, so every operating point finds the sampler in phi1 with its latches
+* open and driven by rst and bs: with clk low a latch could settle at mid-supply, and one point of
+* a front-end sweep read vbe1 6 mV low (design notes)
+vclk clk0 0 pulse({vdd} 0 1u 0.2n 0.2n 0.5u 1u)
 rclk clk0 clkin 1k
 xclk clkin 0 0 vdd vdd clkb sky130_fd_sc_hd__inv_1
 xclk2 clkb 0 0 vdd vdd clk sky130_fd_sc_hd__inv_1
@@ -29,9 +32,8 @@ xsmp vdd 0 clk pd rst bs bsb vbe1 vbe8 vg az azb oe oeb cclk ut_sampler
 xint vdda_int vdd 0 vg vo vm az azb oe oeb ut_integrator
 xcmp vdd 0 vo vm cclk pd q qb ut_comparator
 
-* WIRE LOADS
-cw_vbe1 vbe1 0 20f
-cw_vbe8 vbe8 0 20f
-cw_cclk cclk 0 10f
+* ROUTES
+* those of ulutherm_afe (model/fit.py includes it), and the loads of the unused decision
+xrt 0 vbe1 vbe8 vg vo vm az azb oe oeb cclk bs bsb pd vdda_fe vdda_int ut_routes
 cw_q q 0 10f
 cw_qb qb 0 10f

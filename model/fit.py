@@ -19,15 +19,22 @@ BOLTZMANN_OVER_Q = 8.617333262e-5
 ZERO_CELSIUS = 273.15
 T_REF = 300.15
 
-# Cint/(Cint + Cdv + Cv + Cin) from the capacitor units and about 0.8 units of amplifier input
-BETA = 0.48
+# FEEDBACK FACTOR
+# In phi2 every plate that sits on a driven node (vbe1, vbe8 or vss) takes its share of vg's move
+# from Cint: beta = Cint/(Cint + plates on driven nodes + Cin), in capacitor units, with about 0.8
+# units of amplifier input. A floating plate would take almost none. The sampler leaves no plate
+# floating: Cdv on vbe8 and Cv on vss for bs = 0, both on vbe1 for bs = 1.
+CINT_UNITS = 11.0
+CIN_UNITS = 0.8
+PHI2_PLATE_UNITS = {0: 10.0 + 1.0, 1: 10.0 + 1.0}
+BETA = {bit: CINT_UNITS / (CINT_UNITS + plates + CIN_UNITS) for bit, plates in PHI2_PLATE_UNITS.items()}
 
 PACKET_TEMPERATURES = (0.0, 70.0)
 STATE_RANGE = (-0.080, 0.060)  # V, state span over which the gain is taken
 SETTLED = 2e-6  # s, edges before this follow the operating point and are left out
 
 PARAMETERS = ("t_ref", "vg0", "vbe_ref", "eta", "rho", "delta", "alpha", "cu_over_cint", "e1", "e2",
-              "gain_ref", "gain_tc", "beta", "threshold")
+              "gain_ref", "gain_tc", "beta0", "beta1", "threshold")
 
 
 class FitError(Exception):
@@ -43,7 +50,8 @@ PACKETS = sum(map(len, CHAINS))
 
 
 # TIMELINE
-# clk rises at 0.5 us + n us and falls at 1 us + n us. rst is released 20 ns after a rising edge,
+# clk is high from the start, falls at 1 us + n us and rises at 1.5 us + n us (model/blocks.sp), so
+# the rising edges sit at 0.5 us + n us from the second on. rst is released 20 ns after a rising edge,
 # so the next falling edge moves the first packet, as ut_ctrl does it, and one cycle of reset
 # separates the chains.
 
@@ -83,7 +91,8 @@ def deck(header, netlist):
     """The loop blocks, then the integrator alone as a second circuit of the same run."""
     supply = header_supply(header)
     includes = [f'.include "{header}"', f'.include "{netlist}"']
-    lines = ["model fit: block runs of one corner and sample", *includes, f'.include "{ROOT / "model/blocks.sp"}"',
+    lines = ["model fit: block runs of one corner and sample", *includes, f'.include "{ROOT / "ip/ulutherm_afe.sp"}"',
+             f'.include "{ROOT / "model/blocks.sp"}"',
              ".control",
              "", "* FRONT END OVER TEMPERATURE",
              "dc temp 0 70 5", "write frontend.raw v(vbe1) v(vbe8)"]
@@ -209,6 +218,7 @@ def packet_records(raw, gain):
     The state is vo - vg at each rising clk edge, over (1 + 1/A) because vg sits state/A below
     the self-bias point there. Each packet comes out of the integrator equation of the model,
       packet = state' (1 + 1/(A beta)) - state (1 + 1/A),
+    with the feedback factor of the packet's own bit.
     and each decision pairs a state with q just before the next falling edge. replica is vm - vo
     at the rising edge that ends the reset, where the state is zero.
     """
@@ -234,8 +244,9 @@ def packet_records(raw, gain):
             decisions.append((start, rawfile.sample(time, q, fall - 20e-9) > half))
         if before[-1] < SETTLED or rawfile.sample(time, rst, fall) > half:
             continue
-        bits.append(rawfile.sample(time, bs, fall) > half)
-        packets.append(end * (1 + 1 / (gain * BETA)) - start * (1 + 1 / gain))
+        bit = rawfile.sample(time, bs, fall) > half
+        bits.append(bit)
+        packets.append(end * (1 + 1 / (gain * BETA[int(bit)])) - start * (1 + 1 / gain))
     if len(packets) != PACKETS:
         raise MeasurementError(f"{raw.path}: {len(packets)} packets, {PACKETS} expected")
     bits = np.array(bits)
@@ -299,7 +310,7 @@ def fit_folder(folder):
 
     temperatures = np.array(PACKET_TEMPERATURES) + ZERO_CELSIUS
     gain_tc, gain_ref = np.polyfit(temperatures - T_REF, gains, 1)
-    fitted |= {"gain_ref": gain_ref, "gain_tc": gain_tc, "beta": BETA}
+    fitted |= {"gain_ref": gain_ref, "gain_tc": gain_tc, "beta0": BETA[0], "beta1": BETA[1]}
     fitted |= fit_packets(temperatures, vbe(fitted, temperatures), dvbe(fitted, temperatures),
                           np.array(ups), np.array(downs))
     fitted["threshold"], spread = fit_threshold(decisions, float(np.mean(replicas)))

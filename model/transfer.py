@@ -71,6 +71,39 @@ def convert(folder, arguments, jobs, name="jobs"):
     return results
 
 
+def model_states(folder, arguments, bits, temperature):
+    """The model's vo - vg in V after each of the given bits, from reset at temperature in C."""
+    folder = Path(folder)
+    program = folder / "ut_state_tb.vvp"
+    command = ["iverilog", "-g2012", "-s", "ut_state_tb", "-o", str(program),
+               str(ROOT / "model/ut_state_tb.sv"), str(ROOT / "model/ut_modulator.sv")]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0 or not program.exists():
+        raise ModelError(f"iverilog failed: {(done.stderr or done.stdout).strip()[:300]}")
+    if any(bit not in (0, 1) for bit in bits):
+        raise ModelError("bits must be 0 or 1")
+    bit_file = folder / "bits.txt"
+    bit_file.write_text("".join(f"{int(bit)}\n" for bit in bits))
+    done = subprocess.run(["vvp", "-n", str(program), f"+bits={bit_file}", f"+temp={temperature:.4f}", *arguments],
+                          capture_output=True, text=True, timeout=600)
+    (folder / "states.log").write_text(done.stdout + done.stderr)
+    values = []
+    for line in done.stdout.splitlines():
+        if line.startswith("state "):
+            fields = line.split()
+            try:
+                if len(fields) != 3 or int(fields[1]) != len(values):
+                    raise ValueError
+                values.append(float(fields[2]))
+            except ValueError:
+                raise ModelError(f"garbled model output '{line}'") from None
+    finished = re.search(r"^states = (\d+)$", done.stdout, re.M)
+    if done.returncode != 0 or not finished or int(finished[1]) != len(bits) or len(values) != len(bits):
+        raise ModelError(f"the model gave {len(values)} of {len(bits)} states (exit {done.returncode}); "
+                         f"see {folder / 'states.log'}")
+    return values
+
+
 def parse_conversions(text):
     """The testbench's 'conversion T osr code frac ones' lines."""
     results = []

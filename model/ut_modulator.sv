@@ -29,7 +29,8 @@ module ut_modulator (
   real e2 = -0.00154099;  // V, error of the VBE packet
   real gain_ref = 454.398;  // amplifier DC gain at t_ref
   real gain_tc = -1.20066;  // 1/K
-  real beta = 0.48;  // Cint/(Cint + Cdv + Cv + Cin), feedback factor in phi2
+  real beta0 = 0.482456;  // Cint/(Cint + Cdv + Cv + Cin), feedback factor in phi2 for bs = 0
+  real beta1 = 0.482456;  // the same for bs = 1: Cdv and Cv both on vbe1
   real threshold = 0.00901686;  // V, comparator threshold against the state
 
   // OPERATING POINT
@@ -49,7 +50,8 @@ module ut_modulator (
     void'($value$plusargs("e2=%f", e2));
     void'($value$plusargs("gain_ref=%f", gain_ref));
     void'($value$plusargs("gain_tc=%f", gain_tc));
-    void'($value$plusargs("beta=%f", beta));
+    void'($value$plusargs("beta0=%f", beta0));
+    void'($value$plusargs("beta1=%f", beta1));
     void'($value$plusargs("threshold=%f", threshold));
   end
 
@@ -76,8 +78,8 @@ module ut_modulator (
   endfunction
 
   // INTEGRATOR
-  // With finite gain A, vg moves by -state/A in phi2, and Cdv, Cv and the input capacitance
-  // take their share of the state from Cint:
+  // With finite gain A, vg moves by -state/A in phi2, and the plates on driven nodes and the input
+  // capacitance take their share of the state from Cint. beta is that packet's feedback factor:
   //   state' * (1 + 1/(A*beta)) = state * (1 + 1/A) + packet
 
   real state = 0.0;  // V, across Cint from the self-bias point
@@ -91,7 +93,7 @@ module ut_modulator (
     kelvin    = temperature_c + ZERO_CELSIUS;
     amplifier = gain(kelvin);
     if (rst) state = 0.0;
-    else state = (state * (1.0 + 1.0 / amplifier) + packet(bs, kelvin)) / (1.0 + 1.0 / (amplifier * beta));
+    else state = (state * (1.0 + 1.0 / amplifier) + packet(bs, kelvin)) / (1.0 + 1.0 / (amplifier * (bs ? beta1 : beta0)));
   end
 
   // COMPARATOR

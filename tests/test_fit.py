@@ -13,7 +13,7 @@ import transfer  # noqa: E402
 
 KNOWN = {"t_ref": fit.T_REF, "vg0": 1.21, "vbe_ref": 0.745, "eta": 3.6, "rho": 1.08, "delta": 0.7e-3,
          "alpha": 9.7, "cu_over_cint": 0.0871, "e1": 1.6e-3, "e2": -4.2e-3,
-         "gain_ref": 420.0, "gain_tc": -1.5, "beta": fit.BETA, "threshold": -4.5e-3}
+         "gain_ref": 420.0, "gain_tc": -1.5, "beta0": fit.BETA[0], "beta1": fit.BETA[1], "threshold": -4.5e-3}
 REPLICA = -8.0e-3
 VDD = 1.8
 BIAS = 0.85
@@ -52,7 +52,7 @@ def _packets_columns(celsius, threshold=KNOWN["threshold"]):
                 state = 0.0
             else:
                 bit = pwl([falling], bs_points)[0] > VDD / 2
-                state = (state * (1 + 1 / gain) + _packet(bit, celsius)) / (1 + 1 / (gain * fit.BETA))
+                state = (state * (1 + 1 / gain) + _packet(bit, celsius)) / (1 + 1 / (gain * fit.BETA[int(bit)]))
             state_points += [(falling + 1e-9, before), (falling + 40e-9, state)]
         rising += 1e-6
     state_trace = pwl(time, state_points)
@@ -126,6 +126,22 @@ def test_whole_fit_returns_the_known_parameters(runs):
     assert fitted["e2"] == pytest.approx(KNOWN["e2"], abs=0.5e-3)
     assert abs(fitted["threshold"] - KNOWN["threshold"]) * 1e3 <= checks["threshold_window_mv"] / 2 + 1e-9
     assert checks["replica_offset_mv"] == pytest.approx(REPLICA * 1e3, abs=1e-6)
+
+
+def test_each_packet_is_read_with_its_own_feedback_factor(tmp_path, monkeypatch):
+    # A sampler that left Cdv floating for bs = 1 would give that packet a feedback factor near
+    # 0.86; the fit must read each packet with the factor of its own bit
+    monkeypatch.setattr(fit, "BETA", {0: 0.48, 1: 0.86})
+    dc = "DC transfer characteristic"
+    (tmp_path / "frontend.raw").write_bytes(raw_bytes(_frontend_columns(), plotname=dc))
+    for celsius in fit.PACKET_TEMPERATURES:
+        tag = f"{celsius:g}"
+        (tmp_path / f"gain_{tag}.raw").write_bytes(raw_bytes(_gain_columns(celsius), plotname=dc))
+        (tmp_path / f"packets_{tag}.raw").write_bytes(raw_bytes(_packets_columns(celsius)))
+    fitted, _ = fit.fit_folder(tmp_path)
+    assert (fitted["beta0"], fitted["beta1"]) == (0.48, 0.86)
+    assert fitted["alpha"] == pytest.approx(KNOWN["alpha"], rel=2e-3)
+    assert fitted["e2"] == pytest.approx(KNOWN["e2"], abs=0.5e-3)
 
 
 def test_packet_signs_are_not_swapped(runs):
@@ -204,3 +220,23 @@ def test_worst_error_picked_in_either_order():
     assert worst > 1.0
     assert transfer.errors(conversions, low, high)[3] == pytest.approx(worst)
     assert transfer.errors(conversions[::-1], low, high)[3] == pytest.approx(worst)
+
+
+# THE MODEL'S STATES ALONG GIVEN BITS
+
+def test_model_states_follow_the_integrator_equation(tmp_path):
+    # The SystemVerilog model's states along a bit sequence, against the same equation in Python
+    bits = [0, 1, 0, 0, 1, 1, 0, 1, 0, 0, 0, 1]
+    celsius = 35.0
+    values = transfer.model_states(tmp_path, [f"+{name}={value!r}" for name, value in KNOWN.items()], bits, celsius)
+    gain = _gain(celsius)
+    state, expected = 0.0, []
+    for bit in bits:
+        state = (state * (1 + 1 / gain) + _packet(bit, celsius)) / (1 + 1 / (gain * fit.BETA[bit]))
+        expected.append(state * (1 + 1 / gain))
+    assert values == pytest.approx(expected, rel=1e-6, abs=1e-9)
+
+
+def test_model_states_garbled_bits_fail(tmp_path):
+    with pytest.raises(transfer.ModelError):
+        transfer.model_states(tmp_path, [], ["x"], 27.0)

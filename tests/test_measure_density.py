@@ -172,6 +172,15 @@ def test_residue_range_known(write_raw, states):
     assert figures["ones"] == np.count_nonzero(counted)
 
 
+def test_bits_and_states_in_counted_order(write_raw):
+    # the state and the bit of each counted cycle, in the order the model's replay reads them
+    counted = _counted_bits(16)
+    states = list(np.linspace(-0.07, 0.05, 16))
+    raw = rawfile.read(write_raw("density.raw", _with_residue(counted, states)))
+    assert list(measure_density.decision_bits(raw, 16)) == list(counted)
+    assert measure_density.states(raw, 16, "vo", "xafe.vg") == pytest.approx(states, abs=1e-9)
+
+
 def test_residue_sign_follows_order(write_raw):
     states = [0.044, -0.072] * 8
     tran = _with_residue(_counted_bits(16), states)

@@ -8,7 +8,8 @@ import rawfile
 from rawfile import MeasurementError
 
 
-def count_ones(raw, cycles):
+def decision_bits(raw, cycles):
+    """bs at each of the first cycles falling clk edges after the rst release."""
     if raw.time is None:
         raise MeasurementError(f"{raw.path}: not a transient record")
     time = raw.time
@@ -27,8 +28,11 @@ def count_ones(raw, cycles):
     if edges.size < cycles:
         raise MeasurementError(
             f"only {edges.size} falling clk edges follow the rst release, {cycles} needed")
-    bits = np.interp(edges[:cycles], time, bs) > half
-    return int(np.count_nonzero(bits))
+    return np.interp(edges[:cycles], time, bs) > half
+
+
+def count_ones(raw, cycles):
+    return int(np.count_nonzero(decision_bits(raw, cycles)))
 
 
 # The decimation counter's code, read 100 ns after valid first rises: bits[0] is the LSB. ones is
@@ -47,10 +51,11 @@ def counter_code(raw, bits, valid="valid"):
     return sum(1 << index for index, level in enumerate(levels) if level > half), float(rises[0])
 
 
-# Integrator state at each rising clk edge after the rst release: out - ref in mV. At that edge the
+# Integrator state at each rising clk edge after the rst release: out - ref in V. At that edge the
 # packet of the phase just ended is on Cint and the comparator decides, and ref is the amplifier's
-# input, which sits at the self-bias point the gain bench measures its range from.
-def residue_range(raw, cycles, out, ref):
+# input, which sits at the self-bias point the gain bench measures its range from. states[k] follows
+# the packet of the k-th counted bit.
+def states(raw, cycles, out, ref):
     time = raw.time
     clk, rst = raw.signal("clk"), raw.signal("rst")
     residue = raw.signal(out) - raw.signal(ref)
@@ -63,8 +68,13 @@ def residue_range(raw, cycles, out, ref):
     if edges.size < cycles:
         raise MeasurementError(
             f"only {edges.size} rising clk edges follow the rst release, {cycles} needed")
-    states = np.interp(edges[:cycles], time, residue) * 1e3
-    return float(states.max()), float(states.min())
+    return np.interp(edges[:cycles], time, residue)
+
+
+def residue_range(raw, cycles, out, ref):
+    """Highest and lowest state in mV."""
+    values = states(raw, cycles, out, ref) * 1e3
+    return float(values.max()), float(values.min())
 
 
 # VBE and dVBE of the converting front end itself, sampled lead seconds before each counted falling
