@@ -47,10 +47,18 @@ module ut_ctrl (
 
   // CONVERSION LENGTH
 
+  // osr is loaded on every falling edge while rst is high, and held while
+  // the conversion runs, so a conversion never changes length. The last
+  // falling edge before rst is released sets N.
+  logic [ 2:0] setting;
   logic [ 2:0] shift;  // log2(N / 128)
   logic [12:0] step;  // 4096 / N
 
-  assign shift = (osr > 3'd5) ? 3'd5 : osr;
+  always_ff @(negedge gclk or posedge pd)
+    if (pd) setting <= '0;
+    else if (rst) setting <= osr;
+
+  assign shift = (setting > 3'd5) ? 3'd5 : setting;
   assign step  = 13'd32 >> shift;
 
   // CYCLE AND ONES COUNTERS

@@ -69,7 +69,10 @@ module ut_logic_tb;
 
   // Counts the packets that the model moves (falling edges with rst low) and
   // the ones among them, from the ports alone, and checks valid, rst, busy,
-  // code and frac against them on every rising edge.
+  // code and frac against them on every rising edge. The length is that of
+  // the setting held at the conversion's start: osr at the last falling edge
+  // with rst high, as the datasheet states.
+  logic [2:0] held = 3'd0;
   integer counted = 0;
   integer ones_seen = 0;
   integer conversions = 0;
@@ -82,6 +85,7 @@ module ut_logic_tb;
     if (pd || rst) begin
       counted   = 0;
       ones_seen = 0;
+      held      = osr;
     end else begin
       counted++;
       ones_seen += bs;
@@ -100,11 +104,11 @@ module ut_logic_tb;
     #SETTLE;
     if (checking) begin
       check(!$isunknown(outputs), "no unknown output");
-      check(counted <= length_of(osr), "no more than N packets counted");
+      check(counted <= length_of(held), "no more than N packets counted");
       if (counted > 0) check(busy === 1'b1 && !pd, "busy while converting");
       if (ended) check(rst === 1'b0 || pd, "rst high for one cycle between conversions");
       ended = 0;
-      if (!pd && counted == length_of(osr)) begin
+      if (!pd && counted == length_of(held)) begin
         check(valid === 1'b1, "valid after the Nth counted packet");
         check(rst === 1'b1, "rst after the Nth counted packet");
         check({code, frac} === expected_result(ones_seen, counted),
@@ -122,7 +126,7 @@ module ut_logic_tb;
   end
 
   always @(posedge valid)
-    if (checking) check(!pd && counted == length_of(osr), "valid rises only at the end of a conversion");
+    if (checking) check(!pd && counted == length_of(held), "valid rises only at the end of a conversion");
 
   // SEQUENCES
 
@@ -340,6 +344,39 @@ module ut_logic_tb;
     check({code, frac} === kept && valid === 1'b0, "code kept and valid low after a short drop");
     wait_conversion(length_of(osr) + 4);
     check({code, frac} === kept, "conversion after a short drop repeats the last");
+    sleep();
+
+    // osr moves inside conversions: each conversion keeps the setting held at
+    // its start. The first is 256 cycles long while osr reads 0, 5 and 2.
+    set_temperature(35.0);
+    osr = 3'd1;
+    wake();
+    repeat (20) @(posedge clk);
+    #200 osr = 3'd0;
+    repeat (130) @(posedge clk);
+    #300 osr = 3'd5;
+    repeat (80) @(posedge clk);
+    #200 osr = 3'd2;
+    wait_conversion(256);
+    check(last_length == 256, $sformatf("osr moved to 0, 5 and 2 inside a 256-cycle conversion (%0d)", last_length));
+    // The next starts from the setting held in the cycle between the two;
+    // osr moves 200 ns after that cycle's falling edge and in the middle.
+    @(negedge clk);
+    #200 osr = 3'd0;
+    repeat (300) @(posedge clk);
+    #100 osr = 3'd3;
+    wait_conversion(512);
+    check(last_length == 512, $sformatf("osr moved to 0 and 3 inside a 512-cycle conversion (%0d)", last_length));
+    // osr moves 200 ns after the falling edge of the reset cycle between two
+    // conversions: that edge has already loaded 3, so the next runs 1024
+    // cycles, and the one after it reads 0.
+    check(rst === 1'b1, "rst high in the cycle after valid");
+    @(negedge clk);
+    #200 osr = 3'd0;
+    wait_conversion(1028);
+    check(last_length == 1024, $sformatf("osr moved after the last loading edge kept 1024 cycles (%0d)", last_length));
+    wait_conversion(132);
+    check(last_length == 128, $sformatf("the following conversion read osr 0 (%0d)", last_length));
     sleep();
 
     // rst_n clears the result
