@@ -8,7 +8,9 @@ the benches. Cases 14 to 18 come from a review of the first working circuit, whi
 netlists, benches and wake measurement and ran the density deck under several simulator settings.
 Cases 19 and 20 came from trials of looser simulator settings and from the stability bench's run
 time. Cases 21 to 23 came from the first runs of the model's fit deck against the density bench's
-packets. Each row below gives the failing case, its severity, the fix or the reason for none, and the
+packets. Cases 24 to 29 come from a review of the built circuit and of the supply-readout plan,
+which traced the ring's gate levels, the model and its fit, the wire loads and the control logic
+by hand on the netlists. Each row below gives the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it now.
 
 .. list-table::
@@ -27,7 +29,7 @@ test or run that covers it now.
      - serious
      - pd is NOT(en AND rst_n) through one kit nand2, asynchronous both ways. The synchroniser
        releases rst only.
-     - wake bench: ut_ctrl as kit cells, en stepped 5 ns after a rising clk edge, timed from en.
+     - wake bench: ut_ctrl as kit cells, en stepped 5 ns after a falling clk edge, timed from en.
    * - 2
      - The comparator read vo about 1 ns after S_az closed, when vo had shared its charge with vg
        and kept about 6% of the state. Replica and comparator offset then became about 170 mV of
@@ -128,8 +130,8 @@ test or run that covers it now.
      - Opening the plates inside the window would put their switches' channel charge into Cint,
        a different amount for each decision, so the plates stay on their phi2 sources until S_o
        has opened. They are selected by a hand-written static latch whose hold loop is always
-       driven, opened only after both phi2 plate switches are off. The plates leave phi1 while
-       S_az still holds vg, so no switch's turn-off charge reaches Cint.
+       driven, opened only after both phi2 plate switches are off. In this cut the plates left
+       phi1 while S_az still held vg, and that turn-off charge did reach Cint (row 24).
      - settle bench (packets of +50.5 and -68.9 mV at tt against +51.0 and -69.3 mV from VBE and
        dVBE); density bench at 100 and 500 ns largest steps, same decisions, states within 1 uV.
    * - 15
@@ -157,8 +159,8 @@ test or run that covers it now.
        behind their switches and the front-end nodes.
      - moderate
      - The loop is loaded by ut_pwrsw, ut_frontend and ut_sampler held in phi2 for bs = 0 and
-       bs = 1; pm_deg is the worse. With bs = 1 Cdv floats, the feedback factor nears 0.9 and the
-       margin is the lower one.
+       bs = 1; pm_deg is the worse. While Cdv floated for bs = 1 the feedback factor neared 0.9
+       and that margin was the lower one; since row 25 both packets load vg alike.
      - stab bench at every corner.
    * - 18
      - The integrator's switches were nfet_01v8_lvt at L of 0.15 um, below the 0.35 um that the
@@ -208,3 +210,62 @@ test or run that covers it now.
      - Two chains of three packets from reset, 0 1 0 and 1 0 0, so the state stays within one
        packet of zero whatever the packets are.
      - tests/test_fit.py fits a synthetic run of the bench back to known parameters.
+   * - 24
+     - When clk fell, ph1 fell at the fourth gate level after clkgb and az at the sixth, so the
+       phi1 plate switches opened while S_az still held vg. Their channel charge, which depends on
+       vbe1 and vdd, was frozen on vg when S_az opened and went into Cint in phi2. The fit read
+       alpha-packet errors of about -1.0 mV, and the reading moved 1.65 K from 1.62 to 1.98 V.
+     - serious
+     - Bottom-plate sampling. The ring opens S_az first, and ph1 is azb inverted, so the plates
+       leave phi1 only after az and azb have both switched; then S_o closes and the plates move.
+       Each step waits on the gate that drives the step before it. When late rises S_o opens
+       first and the phi2 plate switches wait for its PMOS gate.
+     - fit and conversions at 1.62 and 1.98 V before and after (design notes, "The plates left
+       phi1 before S_az opened"); edge times at tt, ss_cold and ff_hot there; density, conversion
+       and model_state rows in CI.
+   * - 25
+     - Cdv floated in phi2 for bs = 1. With S_az opening first, the turn-off charge of its vbe1
+       switch would stay on its bottom plate and reach Cint in phi2, about -6.7e-3 of density at
+       tt.
+     - serious
+     - No plate floats in phi2: Cdv's vbe1 switch stays closed for bs = 1 (sdv1 = ph1 or bsl). The
+       -VBE packet then settled in 473 ns at ss_cold, past the 400 ns limit, until the bottom-plate
+       switches became LVT transmission gates (design notes).
+     - settle bench (int_settle) and stab bench at every corner; vbe1's recovery at ss_cold in
+       the design notes.
+   * - 26
+     - model_agreement allows 2 counts in 128 cycles, about 12 K, while temp_error claims 0.6 C
+       on the model, and the fit read both packets with one feedback factor although Cdv floated
+       for bs = 1.
+     - serious
+     - The model and the fit take each packet's feedback factor from the capacitor units that sit
+       on driven nodes in phi2 (beta0, beta1). The agree bench sets the model's integrator states,
+       run along the transistors' own 128 bits, against vo - vg at each decision.
+     - own row model_state (agree.state_diff_mv) at tt and 0, 35 and 70 C; tests/test_fit.py fits
+       packets read with two different factors.
+   * - 27
+     - vg, vo, vm, az, azb, oe, oeb and vdda_int ran bare in the whole-circuit decks and the fit,
+       while the stability deck loaded them, and no coupling from the switch drives to vg was
+       modelled.
+     - moderate
+     - ut_routes in ip/ulutherm_afe.sp holds estimated route loads, with 0.1 fF from each of az
+       and azb to vg, sized from Magic's extraction of parallel metal3 wires on the kit. The
+       stability, settling and fit decks instance the same subcircuit.
+     - every whole-circuit bench and the fit; stab bench at every corner.
+   * - 28
+     - osr was read at every count, so osr moved during a conversion gave a result of no length,
+       and valid still flagged it; taken as a trim reading it would mis-trim the part for life.
+     - serious
+     - ut_ctrl loads osr into flops at each falling edge while rst is high and holds it through the
+       conversion. The datasheet says when osr is read.
+     - logic bench: osr moved inside conversions and just after the loading edge, each result
+       checked against the length held at its start (logic_bench); the same bench run once on
+       ut_ctrl of commit a41a2ab, which read osr at every count, failed 15 checks.
+   * - 29
+     - Lesser: row 1 said that the wake bench steps en after a rising clk edge; the pdcurrent bench
+       charged the clk pin from a separate driver supply, so the clock's share of sleep current
+       was not in the figure.
+     - minor
+     - Row 1 corrected. The clock's last kit inverter runs from the IP's supply in the pdcurrent
+       bench.
+     - pdcurrent bench (pd_current, pd_current_fast).

@@ -93,17 +93,18 @@ there after its gates went to 0.18 um ("Crossed corners", in doc/).
 | File | Contents |
 |---|---|
 | ip/ut_frontend.sp | pnp_05v5 pair of one and eight instances, each fed by one 520 kohm strip of res_xhigh_po |
-| ip/ut_sampler.sp | hand-written gates at L = 0.18 um: a four-phase ring with a ramp-timed comparator window, the comparator's clock pulse, static bs and reset latches, bottom-plate switches, Cdv (10 units) and Cv (1 unit) of cap_mim_m3_1 |
+| ip/ut_sampler.sp | hand-written gates at L = 0.18 um: a four-phase ring for bottom-plate sampling with a ramp-timed comparator window, the comparator's clock pulse, static bs and reset latches, LVT bottom-plate switches at L = 0.35 um, Cdv (10 units) and Cv (1 unit) of cap_mim_m3_1 |
 | ip/ut_integrator.sp | self-biased cascoded inverter in LVT devices, 1/8 replica for vm, cascode bias, Cint of 11 units, S_az and S_o |
 | layout/ut_integrator.tcl | the integrator core drawn from the kit's device generators (`make layout`, doc/ut_integrator_layout.png) |
 | ip/ut_comparator.sp | StrongARM with an NMOS pair, isolating inverters and a NOR latch |
 | ip/ut_pwrsw.sp | pfet_01v8_hvt headers to the two switched rails, with NMOS clamps |
-| ip/ulutherm_afe.sp | the five blocks wired, with estimated wire loads on the undrawn blocks |
+| ip/ulutherm_afe.sp | the five blocks wired, and ut_routes: the estimated loads of the routes between them, with the switch drives' coupling to vg, which the hand-wired decks share |
 | ip/ulutherm.sp | the analog front end and the synthesised ut_ctrl as kit cells |
-| rtl/ut_ctrl.sv | pd gate, kit clock gate, reset synchroniser, sequencer, cycle and ones counters |
+| rtl/ut_ctrl.sv | pd gate, kit clock gate, reset synchroniser, sequencer, osr held through each conversion, cycle and ones counters |
 | model/ut_modulator.sv | real-number model of the modulator: VBE(T), dVBE(T), both packets, the integrator's leak from its finite gain, the comparator's threshold |
 | model/fit.py, blocks.sp, gain.sp | the model's fit to one corner's and sample's block runs: the front end over 0 to 70 C, two chains of packets at 0 and 70 C, the amplifier's gain |
-| model/model_error.py, agree.py | command benches: the trimmed and untrimmed temperature error, and the model against 128 cycles of the whole circuit on transistors |
+| model/model_error.py, agree.py | command benches: the trimmed and untrimmed temperature error, and the model against 128 cycles of the whole circuit on transistors, in counts and in mV of state |
+| model/ut_state_tb.sv | the model's integrator states along a given bit sequence, for the agree bench |
 | tb/ut_logic_tb.sv | self-checking testbench and reset test of ut_ctrl around the model |
 | flow/ | ut_ctrl through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners with a 5 % derate (`make flow`) |
 
@@ -115,7 +116,7 @@ there after its gates went to 0.18 um ("Crossed corners", in doc/).
 | clk | in | 1 MHz conversion clock |
 | rst_n | in | asynchronous reset, active low |
 | en | in | wake and convert while high, sleep at once when low |
-| osr[2:0] | in | conversion length of 128, 256, 512, 1024, 2048 or 4096 cycles |
+| osr[2:0] | in | conversion length of 128, 256, 512, 1024, 2048 or 4096 cycles, read at the falling clk edges while rst is high and held through the conversion |
 | code[9:0] | out | ones count scaled to 1024 cycles, saturated at 1023 |
 | frac[1:0] | out | two more LSBs, valid at 2048 and 4096 cycles |
 | valid | out | one-cycle pulse when code is updated, cleared at once by en low |

@@ -11,6 +11,32 @@ conversion at the three corners of benches/crossings.toml, outside CI:
 
 Slow and cold at the low supply is the sign-off corner ss_cold, so it is not repeated here.
 
+## Run of 2026-12-27, bottom-plate sampling
+
+The sampler with the bottom-plate ring, Cdv held on vbe1 for bs = 1, LVT plate switches and the
+route loads of ut_routes (design notes, "The plates left phi1 before S_az opened" and the entries
+after it). Run as `signoff sim benches/crossings.toml` with the three corners above: settle, stab,
+startup, wake and pdcurrent, then density at 0, 35 and 70 C. Extracted integrator core, other
+blocks on the schematic, reltol 1e-4, gear.
+
+| Row (limit) | ff_hot_lowvdd | ss_cold_passlow | ff_hot_passhigh | Met |
+|---|---|---|---|---|
+| density_err at 0 / 35 / 70 C (max 0.012) | 0.0030 / 0.0021 / 0.0013 | 0.0029 / 0.0021 / 0.0013 | 0.0032 / 0.0029 / 0.0027 | yes |
+| residue_top_mv, highest of the three temperatures (max 90) | +60.2 | +58.5 | +62.4 | yes |
+| residue_bottom_mv, lowest of the three temperatures (min -105) | -62.0 | -67.4 | -64.3 | yes |
+| wake_us (max 2) | 0.242 | 0.390 | 0.210 | yes |
+| settle_ns (max 400) | 118.5 | 148.3 | 132.0 | yes |
+| pm_deg (min 60), the worse of bs = 0 and 1 | 107.9 | 102.6 | 104.3 | yes |
+| startup_us (max 2) | 0.106 | 0.246 | 0.094 | yes |
+| pd_na (stretch, max 200 at 70 C; the clock's last inverter on the IP's supply) | 59.0 | 26.7 | 92.5 | yes |
+
+The settle bench read cclk to oe falling 93.1, 126.5 and 71.9 ns (at least 50 ns needed). The
+density command also started the density_mismatch row's five samples at ff_hot_lowvdd, which
+are not a crossing of this table: the twelve that finished read density_err of 0.0016 to 0.0064, and
+the run was stopped before the last three. Not run at the crossings with this sampler: the
+conversion, power and gain (the gain bench holds no sampler device, and the core did not
+change).
+
 ## Run of 2026-12-26, the sampler's gates at L = 0.18 um
 
 The sampler's gates at L = 0.18 um instead of 0.15 um, its bottom-plate switches still at 0.15 um

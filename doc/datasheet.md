@@ -40,7 +40,7 @@ so the IP has no bias reference and no start-up loop.
 | clk | in | 1 MHz conversion clock, free-running; only the clock-gate cell loads it |
 | rst_n | in | asynchronous reset, active low; hold it low until the supply is good |
 | en | in | wake and convert while high, sleep at once when low (asynchronous) |
-| osr[2:0] | in | conversion length: 0 to 5 select 128, 256, 512, 1024, 2048 and 4096 cycles; 6 and 7 act as 5 |
+| osr[2:0] | in | conversion length: 0 to 5 select 128, 256, 512, 1024, 2048 and 4096 cycles; 6 and 7 act as 5; read while rst is high (see Sequence) |
 | code[9:0] | out | ones count scaled to 1024 cycles, saturated at 1023 |
 | frac[1:0] | out | two more LSBs, non-zero only at 2048 and 4096 cycles |
 | valid | out | one-cycle pulse when code and frac are updated, cleared at once by en low |
@@ -67,6 +67,11 @@ so the IP has no bias reference and no start-up loop.
 - While en stays high, one cycle of reset starts the next conversion, so results follow every
   N + 1 cycles.
 - en low ends a conversion at once, clears valid and busy, and keeps the last code and frac.
+- osr is read at each falling clk edge while rst is high: in the wake-up cycles after en, and in
+  the one cycle of reset between two conversions. The last of those edges sets N for the
+  conversion that follows, and ut_ctrl holds it in flops until that conversion ends. osr may change
+  at any time; a change inside a conversion takes effect at the next one. Keep osr steady across
+  the falling edge of the cycle in which valid is high if the next conversion must use it.
 
 ```
 clk     _|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_ ... _|‾|_|‾|_|‾|_

@@ -40,6 +40,9 @@ Each entry is a design failure met on the way, with its cause and the fix now in
 - Fix: Cdv floats in phi2 for bs = 1, which moves no charge. The front-end resistors went from
   700 to 520 kohm for more current into vbe8, which carries the Cdv packet. Settling is now
   343 ns at ss_cold, 149 ns at tt and 67 ns at ff_hot.
+- Superseded: a floating plate keeps its switch's turn-off charge and hands it to Cint, so Cdv is
+  held on vbe1 again for bs = 1. The tail was the bottom-plate switches' resistance, not the
+  front end ("The -VBE packet settled in 473 ns with Cdv held on vbe1").
 
 ## Operating point overflowed in res_xhigh_po at ff_hot
 
@@ -281,8 +284,9 @@ Each entry is a design failure met on the way, with its cause and the fix now in
   while S_o is closed, because their switches' channel charge would then go into Cint, a
   different amount for each decision. So bs is held through phi2 and the window by a static
   latch whose hold loop is always driven, opened only in phi1. The four phases form one ring of
-  interlocked gates: when clk falls the plates leave phi1 while S_az still holds vg, then S_az
-  opens, S_o closes and the plates move. The window is a 0.42/4 um PMOS charging six MIM units,
+  interlocked gates: in this cut, when clk fell the plates left phi1 while S_az still held vg,
+  then S_az opened, S_o closed and the plates moved. The plate switches' turn-off charge then did
+  reach Cint, frozen on vg when S_az opened ("The plates left phi1 before S_az opened"). The window is a 0.42/4 um PMOS charging six MIM units,
   which tracks the amplifier's speed and needs no res_xhigh_po. The comparator is clocked by a
   short pulse from the rising clk edge (next entries).
 - Settle bench packets (`signoff sim signoff/ulutherm.toml settle`): on the schematic core with the
@@ -650,3 +654,149 @@ to the fitted runs.
   in the CI run of 23a4955, against 350.5 ns before, because the switch resistance adds to the
   vbe nodes' recovery. The switches went back to 0.15 um: 351.3 ns at ss_cold and still 77.0 nA
   at ff_hot, since in sleep no voltage lies across them.
+
+## The plates left phi1 before S_az opened
+
+- Seen: in the review of the built circuit, traced on the netlist: when clk fell, ph1 fell at the
+  fourth gate level after clkgb and ph1b at the fifth, az at the sixth and azb at the seventh.
+- Cause: the phi1 plate switches opened while S_az still held vg, so their channel charge went
+  through S_az and was frozen on vg when S_az opened; in phi2 it went into Cint. It depends on
+  vbe1 and vdd. Cdv also floated in phi2 for bs = 1, and a floating plate keeps its own switch's
+  turn-off charge and hands it to Cint whatever the order.
+- Fix: bottom-plate sampling in a new ring (ip/ut_sampler.sp). When clk falls, late falls and
+  azc = late and not ph2c opens S_az; ph1 is azb inverted, so the plates leave phi1 only after az
+  and azb have both switched; oec = not late and not ph1 closes S_o; ph2c = not oeb and not ph1
+  moves the plates once S_o's PMOS gate has switched. When late rises S_o opens first, the phi2
+  plate switches follow its PMOS gate, then S_az closes and the plates return to phi1. No plate
+  floats in phi2: Cdv's vbe1 switch stays closed for bs = 1 (sdv1 = ph1 or bsl) and Cv's vss
+  switch for bs = 0 (sv0 = ph1 or not bsl). The latches open in lat = clk and azc and ph1. The
+  ring's state follows late and rstl alone: for late high it is phi1, for late low phi2, and rstl
+  forces az, ph1 and oe, so it has one static state for every clk, late and rstl. The sampler
+  has 121 MOSFETs, six fewer than before.
+- Edge times with the route loads (ring deck outside CI, `signoff sim` of a scratch deck with the
+  sampler, integrator, comparator, front end and ut_routes, 2026-12-27), in ns after the mid-swing
+  of clk at the sampler and of late:
+
+  | Edge | tt | ss_cold | ff_hot |
+  |---|---|---|---|
+  | clk falls: az, azb | 0.75, 1.00 | 1.11, 1.53 | 0.56, 0.73 |
+  | then ph1, ph1b | 1.10, 1.20 | 1.67, 1.83 | 0.80, 0.87 |
+  | then oe, oeb | 1.39, 1.56 | 2.15, 2.39 | 1.00, 1.13 |
+  | then sdv8 or sv1 | 1.95 | 3.02 | 1.40 |
+  | late rises: oe, oeb | 0.32, 0.58 | 0.52, 0.95 | 0.23, 0.40 |
+  | then sdv8 or sv1 | 0.86 | 1.36 | 0.62 |
+  | then az, azb | 0.95, 1.12 | 1.54, 1.78 | 0.67, 0.79 |
+  | then ph1, lat | 1.25, 1.44 | 2.00, 2.31 | 0.88, 1.02 |
+
+  With 10 fF on each switch drive, S_o's PMOS gate is the slowest node of the ring, which is why
+  the phi2 plate switches take it as their input.
+- vbe1's recovery with Cdv on it, same deck at ss_cold and 0 C: for bs = 1 Cv's packet pulls vbe1
+  down by 76 mV (to 0.724 V), and at the end of phi2 vbe1 sits 2.9 uV below its value at the end
+  of phi1 (7 uV at tt, 15 uV at ff_hot and 70 C; vbe8 after the Cdv packet: 2.4, 5.6 and 11.4 uV).
+  With the standard-threshold switches it dipped 255 mV and was 28 uV low at the rising clk edge
+  (next entry).
+
+Before and after, on transistors at tt and 27 C. e1 and e2 come from the model_error bench's fit
+at 1.62, 1.8 and 1.98 V without mismatch (`signoff sim`, 2026-12-27), the shift is the 10 C
+reading at each end of the supply range against 1.8 V, over the 1.8 V fit's slope, and the code is
+one 1024-cycle conversion of the convert bench (`signoff sim`, 2026-12-27):
+
+| Circuit | vdd | e1 | e2 | alpha | Shift at 10 C | Code (density, mu) |
+|---|---|---|---|---|---|---|
+| before (a41a2ab) | 1.62 V | -1.069 mV | +1.624 mV | 9.851 | -0.92 K | 434 (0.42383, 0.42350) |
+| before | 1.8 V | -1.003 mV | -1.541 mV | 9.835 | 0 | 435, CI of a191fa3 |
+| before | 1.98 V | -0.930 mV | -3.844 mV | 9.832 | +0.74 K | 436 (0.42578, 0.42492) |
+| ring alone | 1.62 V | -1.117 mV | +8.290 mV | 9.931 | -0.55 K | 434 (0.42383, 0.42350) |
+| ring alone | 1.8 V | -1.054 mV | +8.641 mV | 9.947 | 0 | not run |
+| ring alone | 1.98 V | -1.037 mV | +8.865 mV | 9.954 | +0.55 K | 435 (0.42480, 0.42492) |
+| final circuit | 1.62 V | -1.090 mV | +8.394 mV | 9.934 | -0.55 K | 434 (0.42383, 0.42350) |
+| final circuit | 1.8 V | -1.063 mV | +8.701 mV | 9.945 | 0 | 435 (0.42480, 0.42425) |
+| final circuit | 1.98 V | -1.047 mV | +8.947 mV | 9.952 | +0.55 K | 436 (0.42578, 0.42492) |
+
+"Ring alone" is the new ring with Cdv held on vbe1, before the route loads and the LVT plate
+switches; "final circuit" adds them and the rest of the entries below (the datasheet's runs of
+`make datasheet`'s commands, 2026-12-27). The shift across the supply fell from 1.65 K to 1.10 K with the ring, and e2's spread
+over the supply from 5.5 mV to 0.58 mV. e2 itself moved by 10 mV: it is the intercept of a line
+through the -VBE packets at 0 and 70 C, and the packets moved by only 0.2 to 0.35 mV (0.4 %), but
+differently at the two temperatures. The rest of the shift is the front end's own: VBE and dVBE
+rise with vdd because the branch currents are (vdd - VBE)/R. One code at 1024 cycles is about
+0.73 K, so the conversions cannot resolve the change: before and with the final circuit they read
+434 and 436 at the two ends, with the ring alone 434 and 435. The route loads and the LVT
+switches moved e1 by 0.01 to 0.03 mV and e2 by 0.06 to 0.1 mV, and left the shift where the ring
+put it.
+
+## The -VBE packet settled in 473 ns with Cdv held on vbe1
+
+- Seen: with Cdv held on vbe1 for bs = 1, int_settle read 472.9 ns at ss_cold against 400 ns
+  (`signoff sim` of the settle bench, 2026-12-27). Every -VBE step took 460 to 473 ns and every
+  +alpha·dVBE step 352 ns, with a tail of about 85 ns time constant in which vg and vbe1 moved
+  against each other. At the end of phi1, vbe1 and vg also differed by about 190 uV and 180 uV
+  with the previous bit, before the ring change as after it.
+- Tried: 1.5 times the front-end current (res_xhigh_po strips of 110 um): 478 ns. 0.85 pF of LVT
+  MOS capacitance on vbe1: 461 ns. Neither was kept.
+- Cause: the bottom-plate switches on the vbe nodes were standard-threshold transmission gates
+  (n 1/0.15, p 2/0.15 um). At ss_cold and 1.62 V, vbe1 near 0.8 V leaves both halves only about
+  0.1 to 0.2 V of overdrive, so Cdv's 530 fF settled through a high resistance, in phi2 and in
+  phi1 alike.
+- Fix: LVT transmission gates at L = 0.35 um, n 3 um and p 6 um for Cdv's two switches, n 0.42
+  and p 0.84 um for Cv's vbe1 switch. With bottom-plate sampling their channel charge stays on the
+  bottom plates, so their width costs no accuracy. int_settle then read 216.5 ns at ss_cold,
+  127.5 ns at tt and 85.8 ns at ff_hot (both packets: 179 and 215 ns at ss_cold), and vbe1 and vg
+  at the end of phi1 no longer depend on the previous bit (within 0.1 uV over four cycles of the
+  ring deck at ss_cold).
+
+## The stability deck's reset latch sat at mid-supply at tt
+
+- Seen: after the ring change the stab bench stopped at tt with 'Timestep too small' at the first
+  clk edge; ss_cold and ff_hot ran.
+- Cause: with pd, rst and clk low at the operating point the reset latch's gate is shut and its
+  loop is bistable, and at tt the operating point put rstl at 0.837 V. A .nodeset did not move it.
+  Holding pd high for the first 50 ns was tried, but the AC copies then take pd's DC value, and
+  with a DC value of 0 the transient's own operating point took it too and the pwl jumped at t = 0.
+- Fix: `.ic v(xsmp.rstin)=0`, the latch released as rst is. pm_deg then read 110.3, 111.2 and
+  107.1 deg at tt, ss_cold and ff_hot, against 69.8 deg at ss_cold before: with Cdv held on vbe1
+  both packets load vg alike, and the feedback factor stays near 0.48 for bs = 1 too.
+
+## Route loads and the coupling of the switch drives
+
+ut_routes (ip/ulutherm_afe.sp) holds the estimated loads of the routes between the blocks, and
+ulutherm_afe, the stability, settling and fit decks all instance it. The sizes come from Magic's
+extraction of two parallel 20 um metal3 wires of 0.3 um on the kit (capacitance only): about
+0.05 fF/um to the substrate, and to the neighbour 0.106, 0.053 and 0.031 fF/um at 0.3, 1 and
+2 um. vg runs 30 um between vss tracks (5 fF). az and azb pass the vg track for about 2 um each
+at 1 um where they leave their bundle for S_az (0.1 fF each); whatever part of azb's swing comes
+after S_az has opened stays on vg, about 0.13 fC a cycle. With the loads, the fit at tt and 1.8 V
+moved e1 from -1.054 to -1.058 mV and e2 from 8.64 to 8.78 mV.
+
+## The model's states against the transistors'
+
+The agree bench runs the model's integrator along the transistors' own 128 bits (model/ut_state_tb.sv,
+the model's comparator overridden) and compares its vo - vg after each bit with the transistors'
+at each decision, so one decision near the threshold cannot make the two runs part. First runs at
+tt (`signoff sim` of the agree bench, 2026-12-27), largest difference and its cycle:
+
+| Circuit | 0 C | 35 C | 70 C |
+|---|---|---|---|
+| new ring, standard-threshold plate switches | 1.02 mV (125) | 1.36 mV (111) | 2.36 mV (107) |
+| final circuit | 0.67 mV (6) | 1.67 mV (111) | 2.05 mV (107) |
+
+The largest difference comes late in the run, so it is mostly a drift: a mean packet error of
+about 1/128 of it. The packets span about 113 mV a count at tt and the reading moves 1.33e-3 of
+full scale a kelvin, so 1 mV of drift over 128 cycles is 6.9e-5 of full scale, about 0.05 K. The
+own row model_state has a limit of 5 mV (0.26 K), about 2.4 times the worst first run.
+
+## One point of a front-end sweep read vbe1 6 mV low
+
+- Seen: in the datasheet's model_error runs at ss_cold, sample 4's fit failed: the front-end
+  equations missed the DC sweep by 5.44 mV. At 15 C vbe1 read 774.7 mV and dVBE 47.1 mV, between
+  neighbours on the line; every other point of that sweep read vbe1 0.8 mV below a sweep of the
+  same netlist with the sampler in phi2.
+- Cause: the fit deck's DC sweep of the front end runs with the sampler in the circuit, and with
+  clk low the bs and reset latches had their gates shut, so each point could settle in either
+  state or between them. A bs latch between its states leaves Cv's vbe1 and vss switches, or
+  Cdv's vbe1 and vbe8 switches, partly on together, a DC path from the emitters. The LVT plate
+  switches made such a path stronger.
+- Fix: the fit deck's clock is high from the start (model/blocks.sp), so every operating point and
+  the DC sweep find the sampler in phi1 with both latches open and driven by rst and bs. The same
+  sample then fitted with a residual of 0.014 mV and vbe1 of 805.52 mV at 0 C, the value of the
+  sweep with the sampler in phi2. The fit of tt without mismatch did not move.
