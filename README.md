@@ -38,55 +38,59 @@ sky130_fd_sc_hd by Yosys.
 
 ## Results
 
-Every figure below is from the sign-off run of `bash .ci/run` on a clean clone of commit a191fa3
-with an empty HOME (2026-12-26, reltol 1e-4, gear integration), which ended in SIGNOFF PASS for
+Every figure below is from the sign-off run of `bash .ci/run` on a clean clone of commit 112c88c
+with an empty HOME (2026-12-27, reltol 1e-4, gear integration), which ended in SIGNOFF PASS for
 ulutherm and for ut_integrator. The integrator core is drawn: every row that holds it simulates
 its extracted netlist (Magic, capacitance only) with the other blocks on the schematic
-(transistors with junction areas and estimated wire loads). The model's rows run the model
-fitted in each run to that corner's and sample's block runs. The datasheet (doc/datasheet.md)
-gives the same figures for the team that integrates the IP.
+(transistors with junction areas and the estimated route loads of ut_routes). The model's rows
+run the model fitted in each run to that corner's and sample's block runs. The datasheet
+(doc/datasheet.md) gives the same figures for the team that integrates the IP.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| wake: en to vo and vm within 1 mV of the self-bias point (wake) | max 2.0 us | 0.253 us | 0.486 us | 0.164 us | met, extracted core |
+| wake: en to vo and vm within 1 mV of the self-bias point (wake) | max 2.0 us | 0.256 us | 0.492 us | 0.166 us | met, extracted core |
 | int_gain: DC gain over -105/+90 mV around the self-bias point (gain) | min 40 dB | 52.25 dB | 53.00 dB | 44.45 dB | met, extracted core |
-| int_settle: settling to 0.1 %, worst packet (settle) | max 400 ns | 109.9 ns | 351.3 ns | 72.8 ns | met, extracted core |
-| int_stability: phase margin in phi2, worse of bs = 0 and 1 (stab) | min 60 deg | 80.3 deg | 69.8 deg | 78.8 deg | met, extracted core |
-| startup: supply ramps of 10 and 1 us to within 1 mV (startup) | max 2.0 us | 0.119 us | 0.734 us | 0.066 us | met, extracted core |
-| density: 128 cycles, worst of 0, 35 and 70 C (density) | max 0.012 | 0.0030 (0 C) | 0.0048 (0 C) | 0.0011 (0 C) | met |
-| density_mismatch: five fixed-seed samples at 0 and 70 C (density) | max 0.012 | 0.0063 (70 C, sample 3) | - | - | met |
-| residue_top, own row: highest state at a decision (density) | max 90 mV | +62.6 mV (70 C) | +60.9 mV (70 C) | +62.6 mV (70 C) | met |
-| residue_bottom, own row: lowest state at a decision (density) | min -105 mV | -60.0 mV (0 C) | -68.6 mV (0 C) | -61.4 mV (0 C) | met |
+| int_settle: settling to 0.1 %, worst packet (settle) | max 400 ns | 127.5 ns | 216.5 ns | 85.8 ns | met, extracted core |
+| int_stability: phase margin in phi2, worse of bs = 0 and 1 (stab) | min 60 deg | 110.3 deg | 111.2 deg | 107.1 deg | met, extracted core |
+| startup: supply ramps of 10 and 1 us to within 1 mV (startup) | max 2.0 us | 0.121 us | 0.703 us | 0.068 us | met, extracted core |
+| density: 128 cycles, worst of 0, 35 and 70 C (density) | max 0.012 | 0.0030 (0 C) | 0.0045 (0 C) | 0.0011 (0 C) | met |
+| density_mismatch: five fixed-seed samples at 0 and 70 C (density) | max 0.012 | 0.0058 (70 C, sample 1) | - | - | met |
+| residue_top, own row: highest state at a decision (density) | max 90 mV | +61.5 mV (70 C) | +59.3 mV (70 C) | +60.4 mV (70 C) | met |
+| residue_bottom, own row: lowest state at a decision (density) | min -105 mV | -63.0 mV (0 C) | -68.6 mV (0 C) | -63.5 mV (0 C) | met |
 | conversion: one 1024-cycle conversion at 27 C, read from the counter (convert) | max 0.012 | 0.00055 (code 435) | - | - | met |
-| conv_power: converting at 1 MHz, 1.8 V, 27 C (power) | max 60 uW | 36.61 uW | - | - | met |
-| pd_current: power-down, clock running, 27 C (pdcurrent) | max 50 nA | 17.2 nA | - | - | met |
-| pd_current_fast, stretch: power-down at 70 C (pdcurrent) | max 200 nA | - | - | 77.0 nA | met |
-| temp_error: after a trim at 10 and 60 C, 0 to 70 C, 1.8 V, 12 samples a corner (model_error) | max 2.0 C | 0.51 C | 0.62 C (sample 8) | 0.49 C | met, model |
-| temp_error_untrimmed, stretch: the nominal transfer, no trim (model_error) | printed | 3.18 C | 2.68 C | 3.78 C (sample 12) | printed, model |
-| temp_error_nominal, own row: temp_error at each corner without mismatch (model_error) | max 2.0 C | 0.43 C | 0.37 C | 0.49 C | met, model |
+| conv_power: converting at 1 MHz, 1.8 V, 27 C (power) | max 60 uW | 36.70 uW | - | - | met |
+| pd_current: power-down, clock running, 27 C, the clock's last inverter on the IP's supply (pdcurrent) | max 50 nA | 30.9 nA | - | - | met |
+| pd_current_fast, stretch: power-down at 70 C (pdcurrent) | max 200 nA | - | - | 92.5 nA | met |
+| temp_error: after a trim at 10 and 60 C, 0 to 70 C, 1.8 V, 12 samples a corner (model_error) | max 2.0 C | 0.49 C (sample 3) | 0.55 C (sample 9) | 0.52 C (sample 9) | met, model |
+| temp_error_untrimmed, stretch: the nominal transfer, no trim (model_error) | printed | 3.20 C (sample 8) | 3.79 C (sample 8) | 3.71 C (sample 12) | printed, model |
+| temp_error_nominal, own row: temp_error at each corner without mismatch (model_error) | max 2.0 C | 0.40 C | 0.36 C | 0.48 C | met, model |
 | model_agreement: ones in 128 cycles, model against transistors, 0, 35 and 70 C (agree) | max 2 counts | 0, 0, 0 | - | - | met |
+| model_state, own row: largest vo - vg difference over 128 cycles, model run along the transistors' bits, 0, 35 and 70 C (agree) | max 5 mV | 0.68, 1.64, 2.09 mV | - | - | met, model against transistors |
 | logic_bench: failed checks of the testbench around the model (logic) | 0 | 0 | - | - | met, RTL in Icarus |
 | logic_reset: unknown outputs after reset (logic) | 0 | 0 | - | - | met, RTL in Icarus |
 | logic_route: violations after the stock OpenROAD flow (flow) | 0 | 0 | - | - | met, routed |
-| logic_setup: worst setup slack, slow and fast, 5 % derate (flow) | min 0 ns | 293.18 ns | - | - | met, routed |
-| logic_hold: worst hold slack, slow and fast, 5 % derate (flow) | min 0 ns | 0.157 ns | - | - | met, routed |
+| logic_setup: worst setup slack, slow and fast, 5 % derate (flow) | min 0 ns | 296.51 ns | - | - | met, routed |
+| logic_hold: worst hold slack, slow and fast, 5 % derate (flow) | min 0 ns | 0.159 ns | - | - | met, routed |
 | ut_integrator: DRC, LVS, int_gain on the extracted block (signoff/ut_integrator.toml) | 0 errors, match, min 40 dB | 52.25 dB | 53.00 dB | 44.45 dB | met |
+
+model_state resolves about 0.05 K a millivolt: a difference that grows over the 128 cycles is a
+mean packet error of 1/128 of it, against packets that span about 113 mV a count, so its 5 mV
+limit stands for about 0.26 K, where model_agreement's 2 counts stand for about 12 K.
 
 The four planted faults were all caught: the cascode bias nets swapped in the core's schematic
 and layout alike, by int_gain on the extracted core (signoff/ut_integrator.toml); an input finger
 on the replica's drain in the layout, by LVS; four of Cdv's ten unit capacitors with their bottom
 plates on Cv's node, which the fit carries into the model as an alpha near 1.1, by
-temp_error_nominal (3.10, 2.62 and 2.44 C at tt, ss_cold and ff_hot; temp_error itself caught it
-in the CI run of 844cfc9); and the ones count on the rising clock edge, by logic_bench.
+temp_error_nominal (2.74 and 2.06 C at tt and ss_cold; 1.69 C at ff_hot stayed inside); and the
+ones count on the rising clock edge, by logic_bench (23 failures).
 
-That CI run took 37 minutes on eight cores, and its processes used 198 CPU-minutes. The
-conversion took 1575 s of ngspice analysis and set the wall time; it starts about ten minutes in,
-behind the 34 runs of the rows listed before it. The 39 model_error runs (fit and conversions)
-took 28 to 35 s each and the three agree runs 237 to 245 s each. Both figures are over the aims
-of 30 minutes and 100 CPU-minutes (pending row sim-speed). The whole circuit takes about 660 accepted time points a
-clock cycle at tt (design notes, "Time points a cycle"). At the crossed corners of
+That CI run took 39 minutes 41 s on eight cores, and its processes used 211 CPU-minutes. The
+conversion took 1711 s of ngspice analysis and set the wall time; it starts about ten minutes in,
+behind the runs of the rows listed before it. Both figures are over the aims of 30 minutes and
+100 CPU-minutes (pending row sim-speed). The whole circuit takes about 733 accepted time points a
+clock cycle at tt and 35 C (design notes, "Time points a cycle"). At the crossed corners of
 benches/crossings.toml every row that applies there held; the sampler's benches were run again
-there after its gates went to 0.18 um ("Crossed corners", in doc/).
+there after bottom-plate sampling ("Crossed corners", in doc/).
 
 ## Blocks
 

@@ -416,6 +416,11 @@ evaluation is about 70 % of a run's CPU: the kit's nfet and pfet_01v8 carry a bo
 network and drain and source resistances, about five internal nodes each, so the density deck
 solves about 1170 equations for about 200 MOSFETs.
 
+With bottom-plate sampling and the route loads, the CI run of commit 112c88c took 1711 s of
+analysis for the conversion (1575 s in the CI run of a191fa3), and the density deck at tt and 35 C
+took 102637 time points over its 140 us, about 733 a cycle against 692 in the CI run of 81e6843.
+The whole of CI took 39 minutes 41 s and 211 CPU-minutes.
+
 ## The phase ring could hold itself in phi1 before the window ended
 
 - Seen: in the trial of chgtol 1e-13 with device bypass (previous entry), 128 cycles of the
@@ -783,7 +788,14 @@ tt (`signoff sim` of the agree bench, 2026-12-27), largest difference and its cy
 The largest difference comes late in the run, so it is mostly a drift: a mean packet error of
 about 1/128 of it. The packets span about 113 mV a count at tt and the reading moves 1.33e-3 of
 full scale a kelvin, so 1 mV of drift over 128 cycles is 6.9e-5 of full scale, about 0.05 K. The
-own row model_state has a limit of 5 mV (0.26 K), about 2.4 times the worst first run.
+own row model_state has a limit of 5 mV (0.26 K), about 2.4 times the worst first run. The CI
+run of commit 112c88c read 0.68, 1.64 and 2.09 mV.
+
+The planted fault cdv_plates_on_cv was still caught in that run, with less room than before:
+temp_error_nominal read 2.74 C at tt and 2.06 C at ss_cold, and 1.69 C at ff_hot stayed inside
+the limit, against 3.10, 2.62 and 2.44 C with the earlier sampler. The fault's trimmed error is
+mostly the quantisation of its flattened transfer, a sawtooth whose peak moves with small changes
+of the packets.
 
 ## One point of a front-end sweep read vbe1 6 mV low
 
