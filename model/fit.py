@@ -24,9 +24,8 @@ T_REF = 300.15
 # from Cint: beta = Cint/(Cint + plates on driven nodes + Cin), in capacitor units, with about 0.8
 # units of amplifier input. A floating plate would take almost none. The sampler leaves no plate
 # floating: Cdv on vbe8 and Cv on vss for bs = 0, both on vbe1 for bs = 1.
-CINT_UNITS = 11.0
-CIN_UNITS = 0.8
-PHI2_PLATE_UNITS = {0: 10.0 + 1.0, 1: 10.0 + 1.0}
+CINT_UNITS, CDV_UNITS, CV_UNITS, CIN_UNITS = 11.0, 10.0, 1.0, 0.8
+PHI2_PLATE_UNITS = {0: CDV_UNITS + CV_UNITS, 1: CDV_UNITS + CV_UNITS}
 BETA = {bit: CINT_UNITS / (CINT_UNITS + plates + CIN_UNITS) for bit, plates in PHI2_PLATE_UNITS.items()}
 
 PACKET_TEMPERATURES = (0.0, 70.0)

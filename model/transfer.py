@@ -40,16 +40,21 @@ class Conversion:
 
 # SIMULATION
 
-def compile_model(folder):
-    """Compile the model and ut_ctrl with the kit's cell models into the run folder."""
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    output = Path(folder) / "ut_model_tb.vvp"
-    command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0", "-s", "ut_model_tb", "-o", str(output),
-               *(str(ROOT / source) for source in SOURCES), *(f"{pdk}/{path}" for path in KIT_VERILOG)]
+def compile_bench(folder, top, sources):
+    """Compile a testbench top from the given files into the run folder."""
+    output = Path(folder) / f"{top}.vvp"
+    command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0", "-s", top, "-o", str(output), *sources]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0 or not output.exists():
         raise ModelError(f"iverilog failed: {(done.stderr or done.stdout).strip()[:300]}")
     return output
+
+
+def compile_model(folder):
+    """Compile the model and ut_ctrl with the kit's cell models into the run folder."""
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return compile_bench(folder, "ut_model_tb", [*(str(ROOT / source) for source in SOURCES),
+                                                 *(f"{pdk}/{path}" for path in KIT_VERILOG)])
 
 
 def convert(folder, arguments, jobs, name="jobs"):
@@ -73,15 +78,10 @@ def convert(folder, arguments, jobs, name="jobs"):
 
 def model_states(folder, arguments, bits, temperature):
     """The model's vo - vg in V after each of the given bits, from reset at temperature in C."""
-    folder = Path(folder)
-    program = folder / "ut_state_tb.vvp"
-    command = ["iverilog", "-g2012", "-s", "ut_state_tb", "-o", str(program),
-               str(ROOT / "model/ut_state_tb.sv"), str(ROOT / "model/ut_modulator.sv")]
-    done = subprocess.run(command, capture_output=True, text=True)
-    if done.returncode != 0 or not program.exists():
-        raise ModelError(f"iverilog failed: {(done.stderr or done.stdout).strip()[:300]}")
     if any(bit not in (0, 1) for bit in bits):
         raise ModelError("bits must be 0 or 1")
+    folder = Path(folder)
+    program = compile_bench(folder, "ut_state_tb", [str(ROOT / "model/ut_state_tb.sv"), str(ROOT / "model/ut_modulator.sv")])
     bit_file = folder / "bits.txt"
     bit_file.write_text("".join(f"{int(bit)}\n" for bit in bits))
     done = subprocess.run(["vvp", "-n", str(program), f"+bits={bit_file}", f"+temp={temperature:.4f}", *arguments],

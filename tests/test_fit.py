@@ -76,15 +76,19 @@ def _frontend_columns():
     return {"temp-sweep": celsius, "v(vbe1)": vbe1, "v(vbe8)": vbe1 - fit.dvbe(KNOWN, kelvin)}
 
 
-@pytest.fixture
-def runs(tmp_path):
+def _write_runs(folder):
     dc = "DC transfer characteristic"
-    (tmp_path / "frontend.raw").write_bytes(raw_bytes(_frontend_columns(), plotname=dc))
+    (folder / "frontend.raw").write_bytes(raw_bytes(_frontend_columns(), plotname=dc))
     for celsius in fit.PACKET_TEMPERATURES:
         tag = f"{celsius:g}"
-        (tmp_path / f"gain_{tag}.raw").write_bytes(raw_bytes(_gain_columns(celsius), plotname=dc))
-        (tmp_path / f"packets_{tag}.raw").write_bytes(raw_bytes(_packets_columns(celsius)))
-    return tmp_path
+        (folder / f"gain_{tag}.raw").write_bytes(raw_bytes(_gain_columns(celsius), plotname=dc))
+        (folder / f"packets_{tag}.raw").write_bytes(raw_bytes(_packets_columns(celsius)))
+    return folder
+
+
+@pytest.fixture
+def runs(tmp_path):
+    return _write_runs(tmp_path)
 
 
 # KNOWN PARAMETERS FITTED BACK
@@ -132,13 +136,7 @@ def test_each_packet_is_read_with_its_own_feedback_factor(tmp_path, monkeypatch)
     # A sampler that left Cdv floating for bs = 1 would give that packet a feedback factor near
     # 0.86; the fit must read each packet with the factor of its own bit
     monkeypatch.setattr(fit, "BETA", {0: 0.48, 1: 0.86})
-    dc = "DC transfer characteristic"
-    (tmp_path / "frontend.raw").write_bytes(raw_bytes(_frontend_columns(), plotname=dc))
-    for celsius in fit.PACKET_TEMPERATURES:
-        tag = f"{celsius:g}"
-        (tmp_path / f"gain_{tag}.raw").write_bytes(raw_bytes(_gain_columns(celsius), plotname=dc))
-        (tmp_path / f"packets_{tag}.raw").write_bytes(raw_bytes(_packets_columns(celsius)))
-    fitted, _ = fit.fit_folder(tmp_path)
+    fitted, _ = fit.fit_folder(_write_runs(tmp_path))
     assert (fitted["beta0"], fitted["beta1"]) == (0.48, 0.86)
     assert fitted["alpha"] == pytest.approx(KNOWN["alpha"], rel=2e-3)
     assert fitted["e2"] == pytest.approx(KNOWN["e2"], abs=0.5e-3)
@@ -225,14 +223,16 @@ def test_worst_error_picked_in_either_order():
 # THE MODEL'S STATES ALONG GIVEN BITS
 
 def test_model_states_follow_the_integrator_equation(tmp_path):
-    # The SystemVerilog model's states along a bit sequence, against the same equation in Python
+    # The SystemVerilog model's states along a bit sequence, against the same equation in Python,
+    # with a different feedback factor for each bit so that a swap shows
     bits = [0, 1, 0, 0, 1, 1, 0, 1, 0, 0, 0, 1]
     celsius = 35.0
-    values = transfer.model_states(tmp_path, [f"+{name}={value!r}" for name, value in KNOWN.items()], bits, celsius)
+    known = KNOWN | {"beta0": 0.48, "beta1": 0.86}
+    values = transfer.model_states(tmp_path, [f"+{name}={value!r}" for name, value in known.items()], bits, celsius)
     gain = _gain(celsius)
     state, expected = 0.0, []
     for bit in bits:
-        state = (state * (1 + 1 / gain) + _packet(bit, celsius)) / (1 + 1 / (gain * fit.BETA[bit]))
+        state = (state * (1 + 1 / gain) + _packet(bit, celsius)) / (1 + 1 / (gain * known[f"beta{bit}"]))
         expected.append(state * (1 + 1 / gain))
     assert values == pytest.approx(expected, rel=1e-6, abs=1e-9)
 
