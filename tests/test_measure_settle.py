@@ -240,8 +240,8 @@ def test_command_line(write_raw, run_script, tmp_path):
     write_raw("settle.raw", columns)
     result = run_script("measure_settle.py", signoff_dir=tmp_path)
     assert result.returncode == 0, result.stderr
-    assert list(result.figures) == ["settle_ns", "steps", "step_up_mv", "step_down_mv",
-                                    "clk_cclk_ns", "cclk_oe_ns", "oe_az_ns"]
+    assert list(result.figures) == ["settle_ns", "steps", "step_up_mv", "step_down_mv", "step_up_mean_mv",
+                                    "step_down_mean_mv", "clk_cclk_ns", "cclk_oe_ns", "oe_az_ns"]
     assert result.figures["settle_ns"] == pytest.approx(_worst(windows) * 1e9, rel=1e-3)
 
 

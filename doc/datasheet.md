@@ -9,7 +9,8 @@ of alpha·Cu·dVBE against packets of Cu·VBE, so its ones-density is
     mu = alpha·dVBE / (VBE + alpha·dVBE),   alpha = 10,   dVBE = (kT/q)·ln 8
 
 and the code is mu scaled to 1024. Its integrator is a cascoded CMOS inverter that biases itself,
-so the IP has no bias reference and no start-up loop.
+so the IP has no bias reference and no start-up loop. With mode high the same modulator reads
+its own supply against VREF = VBE + alpha·dVBE (see Supply readout).
 
 ## Block diagram
 
@@ -27,9 +28,10 @@ so the IP has no bias reference and no start-up loop.
       │            └───────────────┘──────────►┌───────────────┐ bs   │   │
       │                                        │ ut_comparator │──────┴───┤
       │                                        └───────────────┘          ▼
- en, rst_n, osr[2:0] ─────────────────────────────────────────────► ┌─────────┐
+ en, rst_n, osr[2:0], mode ───────────────────────────────────────► ┌─────────┐
  code, frac, valid, busy ◄───────────────────────────────────────── │ ut_ctrl │ pd, rst
                                                                     └─────────┘
+                                                          mode_held ─► ut_sampler
 ```
 
 ## Pins
@@ -41,6 +43,7 @@ so the IP has no bias reference and no start-up loop.
 | rst_n | in | asynchronous reset, active low; hold it low until the supply is good |
 | en | in | wake and convert while high, sleep at once when low (asynchronous) |
 | osr[2:0] | in | conversion length: 0 to 5 select 128, 256, 512, 1024, 2048 and 4096 cycles; 6 and 7 act as 5; read while rst is high (see Sequence) |
+| mode | in | 0 converts the temperature, 1 the supply; read with osr while rst is high (see Sequence) |
 | code[9:0] | out | ones count scaled to 1024 cycles, saturated at 1023 |
 | frac[1:0] | out | two more LSBs, non-zero only at 2048 and 4096 cycles |
 | valid | out | one-cycle pulse when code and frac are updated, cleared at once by en low |
@@ -72,6 +75,9 @@ so the IP has no bias reference and no start-up loop.
   conversion that follows, and ut_ctrl holds it in flops until that conversion ends. osr may change
   at any time; a change inside a conversion takes effect at the next one. Keep osr steady across
   the falling edge of the cycle in which valid is high if the next conversion must use it.
+- mode is read and held exactly as osr. A wake with mode high converts the supply first; raising
+  mode during a temperature conversion makes the next conversion of the same wake a supply one.
+  Sleep clears the held mode.
 
 ```
 clk     _|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_ ... _|‾|_|‾|_|‾|_
@@ -193,6 +199,55 @@ the branch currents are (vdd - VBE)/R. The model's shift moves in steps of the 4
 about 0.18 C. Trim at the supply the part runs from where that shift matters.
 
 ![Reading's shift across the supply range](supply_shift.png)
+
+## Supply readout
+
+With mode high, bs = 1 moves a supply packet Cu·VDD and bs = 0 a reference packet Cu·(VBE +
+alpha·dVBE) the other way, on Cint and 13 more units that join it in this mode. The ones-density
+is
+
+    mu_s = VREF / (VDD + VREF),   VREF = VBE + alpha·dVBE,   so   VDD = VREF·(1 - mu_s) / mu_s
+
+with VREF about 1.32 V at 27 C and 1.8 V. VREF follows the supply, because the front end's branch
+currents are (VDD - VBE)/R, and drifts 0.2 to 0.3 mV/K. A reading therefore takes three steps.
+
+1. In the same wake, convert the temperature (mode low, 1024 cycles) and then the supply (mode
+   high, 4096 cycles). Turn the temperature reading into degrees with the two-point trim.
+2. Solve VDD = VREF'·(1 - mu_s)/mu_s - e_supply + c by iteration, with VREF' = VBE(T, VDD) +
+   alpha·dVBE(T, VDD) + e_reference + c and c = e_cycle_tc·(T - 300.15 K). VBE(T, VDD), dVBE and the
+   constants are those of the model's nominal fit (model/nominal.args, with the front-end law in
+   model/ut_modulator.sv). model/transfer.py iterates twelve times and checks that the last step moved
+   less than a nanovolt.
+3. Multiply by the one-point trim factor 1.8 V / VDD_read, where VDD_read is the part's own reading
+   at 1.8 V and 27 C.
+
+The error after this trim, from 1.62 to 1.98 V every 20 mV and 0 to 70 C every 10 C, is the
+model's at each corner over its twelve fixed-seed samples and the corner without mismatch
+(`signoff sim` of the model_error bench, as `make datasheet` runs it, 2026-12-27; CI runs the same
+bench and samples for supply_error):
+
+| Corner | Runs | After the one-point trim, worst | Nominal constants, no trim, worst |
+|---|---|---|---|
+| tt | 13 | 5.0 mV | 16.1 mV |
+| ss_cold | 13 | 10.5 mV | 19.8 mV |
+| ff_hot | 13 | 11.3 mV | 37.2 mV |
+
+![Supply reading error after the one-point trim, every corner and sample](supply_error.png)
+
+The trim takes out each die's gain, and what is left is mostly the corner's VREF(T) and VREF(VDD)
+against the nominal law's. One count of mu_s is VREF/(mu_s²·N) of supply:
+
+| osr | Cycles | One count at 1.62 V | at 1.8 V | at 1.98 V |
+|---|---|---|---|---|
+| 0 | 128 | 51 mV | 58 mV | 64 mV |
+| 3 | 1024 | 6.4 mV | 7.2 mV | 8.0 mV |
+| 5 | 4096 | 1.6 mV | 1.8 mV | 2.0 mV |
+
+A supply reading at 4096 cycles with its temperature reading at 1024 cycles takes 5126 us and about
+188 nJ at tt, taking the 36.70 uW that CI measures in temperature mode (Cs switching the supply
+adds about 0.07 uW). On transistors, one wake at tt and 27 C converted the temperature and then
+the supply, 128 cycles each, with codes 432 and 432, a supply reading of 1.813 V at 1.8 V from the
+run's own VREF (`make modes`, 2026-12-27, schematic).
 
 ## Energy, wake-up and sleep
 
