@@ -142,7 +142,7 @@ convert: cosim layout
 CROSSINGS := ff_hot_lowvdd,ss_cold_passlow,ff_hot_passhigh
 
 crossings: logic cosim layout
-	signoff sim benches/crossings.toml gain stab settle startup wake power pdcurrent \
+	signoff sim benches/crossings.toml gain stab settle settle_supply startup wake power pdcurrent \
 	    --corner $(CROSSINGS) -j 3 --out build/crossings/blocks
 	signoff sim benches/crossings.toml density --corner $(CROSSINGS) --at temp=0,35,70 -j 3 \
 	    --out build/crossings/density

@@ -120,27 +120,23 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         allow_abbrev=False,
         description="Integrator settling in phi2 and the switch order at the clk rising edge.")
-    parser.add_argument("raw", nargs="?", help="transient raw file (default $SIGNOFF_DIR/settle.raw)")
-    parser.add_argument("--supply", metavar="RAW",
-                        help="the same run in supply mode: settle_ns is then the worse of the two")
+    parser.add_argument("raw", nargs="?",
+                        help="transient raw file (default $SIGNOFF_DIR/settle.raw, or settle_supply.raw)")
+    parser.add_argument("--supply", action="store_true",
+                        help="the run is in supply mode: also print VREF and the packets' ratio error")
     parser.add_argument("--start-us", type=float, default=2.0,
                         help="skip windows and cycles that begin earlier (default 2)")
     args = parser.parse_args(argv)
 
     try:
-        path = args.raw or rawfile.run_folder_file("settle.raw")
-        figures = measure(rawfile.read(path), args.start_us * 1e-6)
+        path = args.raw or rawfile.run_folder_file("settle_supply.raw" if args.supply else "settle.raw")
+        raw = rawfile.read(path)
+        figures = measure(raw, args.start_us * 1e-6)
         if args.supply:
-            supply = measure(rawfile.read(args.supply), args.start_us * 1e-6)
-            temperature_ns = dict(figures)["settle_ns"]
-            figures = [(name, max(value, dict(supply)["settle_ns"]) if name == "settle_ns" else value)
-                       for name, value in figures]
-            figures.insert(1, ("temperature_settle_ns", temperature_ns))
-            figures += [(f"supply_{name}", value) for name, value in supply]
-            steps = dict(supply)
-            error, reference = packet_ratio_error(rawfile.read(args.supply), steps["step_up_mean_mv"],
-                                                  steps["step_down_mean_mv"], start=args.start_us * 1e-6)
-            figures += [("supply_vref_mv", reference * 1e3), ("supply_ratio_err", error)]
+            steps = dict(figures)
+            error, reference = packet_ratio_error(raw, steps["step_up_mean_mv"], steps["step_down_mean_mv"],
+                                                  start=args.start_us * 1e-6)
+            figures += [("vref_mv", reference * 1e3), ("supply_ratio_err", error)]
     except (rawfile.RawFileError, MeasurementError) as error:
         print(f"measure_settle: {error}", file=sys.stderr)
         return 1
