@@ -304,7 +304,7 @@ test or run that covers it now.
      - serious
      - No plate floats in phi2 in either mode. Cv takes Cdv's gates in supply mode, and Cs holds its
        vss switch across the edge for bs = 0 and its vdd switch for bs = 1.
-     - supply_density and supply_packets at every corner; the settle bench's supply run.
+     - supply_density, supply_packets and supply_settle at every corner (the settle_supply bench).
    * - 34
      - The model could not see the supply path's own errors, and one count at 128 cycles is about
        60 mV of supply, so a count comparison alone says little.

@@ -2,7 +2,7 @@
 
 Ulutherm converts die temperature to a 10-bit code on SKY130 (sky130A). It sleeps at about 31 nA
 with the clock running, wakes within half a microsecond of en, converts in 1029 cycles of a 1 MHz
-clock, and reads within ±0.55 C from 0 to 70 C after a two-point trim, on the model across
+clock, and reads within ±1.6 C from 0 to 70 C after a two-point trim, on the model across
 process and mismatch. The converter is a first-order incremental modulator that balances packets
 of alpha·Cu·dVBE against packets of Cu·VBE, so its ones-density is
 
@@ -141,9 +141,9 @@ A reading is r = (4·code + frac)/4096. With r10 and r60 the trim readings,
 
     T = 10 C + 50 C · (r - r10) / (r60 - r10)
 
-turns any later reading, at any osr, into degrees. A nominal part reads r10 = 0.40210 and
-r60 = 0.46851 (the model fitted to tt at 1.8 V without mismatch, model/nominal.args), about
-0.00133 of full scale, or 1.36 codes at 1024 cycles, per kelvin. Used without trim, those two
+turns any later reading, at any osr, into degrees. A nominal part reads r10 = 0.39990 and
+r60 = 0.46753 (the model fitted to tt at 1.8 V without mismatch, model/nominal.args), about
+0.00135 of full scale, or 1.39 codes at 1024 cycles, per kelvin. Used without trim, those two
 numbers give the untrimmed error.
 
 The model's error at each corner, over its twelve fixed-seed samples and the corner without
@@ -152,14 +152,17 @@ the same bench and samples for temp_error):
 
 | Corner | Runs | After trim, worst | Nominal transfer, no trim, worst |
 |---|---|---|---|
-| tt | 13 | 0.49 C | 3.20 C |
-| ss_cold | 13 | 0.55 C | 3.79 C |
-| ff_hot | 13 | 0.52 C | 3.71 C |
+| tt | 13 | 1.42 C | 3.14 C |
+| ss_cold | 13 | 1.42 C | 2.86 C |
+| ff_hot | 13 | 1.59 C | 3.53 C |
 
 ![Error against temperature, every corner and sample](temperature_error.png)
 
-Quantisation sets the trimmed error: one code at 1024 cycles is 0.73 K, and the curves above
-are its sawtooth. Curvature and the packets' own errors stay below it.
+One code at 1024 cycles is 0.72 K, and the curves above are its sawtooth, taller below 15 C. The
+integrator loses about 1 % of its state in each packet (kappa, design notes), so the modulator
+holds near simple fractions of mu a little longer than an ideal one, and that, not quantisation,
+sets most of the error at 2048 and 4096 cycles. The model has had this loss since the runs of
+2026-12-27; before, it read 0.55 C worst on the same corners, which was optimistic.
 
 ## Error at each conversion length
 
@@ -168,15 +171,16 @@ every corner and sample, 0 to 70 C every 2.5 C, model:
 
 | osr | Cycles | Conversion time | Worst error after trim |
 |---|---|---|---|
-| 0 | 128 | 133 us | 4.11 C |
-| 1 | 256 | 261 us | 2.03 C |
-| 2 | 512 | 517 us | 1.00 C |
-| 3 | 1024 | 1029 us | 0.55 C |
-| 4 | 2048 | 2053 us | 0.38 C |
-| 5 | 4096 | 4101 us | 0.27 C |
+| 0 | 128 | 133 us | 4.66 C |
+| 1 | 256 | 261 us | 2.99 C |
+| 2 | 512 | 517 us | 1.92 C |
+| 3 | 1024 | 1029 us | 1.59 C |
+| 4 | 2048 | 2053 us | 1.31 C |
+| 5 | 4096 | 4101 us | 1.24 C |
 
 At 128 and 256 cycles quantisation alone exceeds 2.0 C, so the ±2.0 C limit is claimed at 1024
-cycles and longer. The shorter settings serve fast, coarse readings.
+cycles and longer, where it holds with about 0.4 C to spare. The shorter settings serve fast,
+coarse readings.
 
 ## Supply
 
@@ -186,13 +190,14 @@ fitted to tt block runs at each supply (`signoff sim` of the model_error bench a
 
 | vdd | Shift, model, 0 to 70 C | Transistors, code at 27 C (1024 cycles) |
 |---|---|---|
-| 1.62 V | -0.55 to -0.18 C | 434, or -0.74 C |
-| 1.8 V | 0 | 435 |
-| 1.98 V | +0.37 to +0.74 C | 436, or +0.74 C |
+| 1.62 V | -0.54 to 0 C | 433, or 0 C |
+| 1.8 V | 0 | 433 |
+| 1.98 V | 0 to +0.54 C | 434, or +0.72 C |
 
 One conversion of the whole circuit on transistors at each supply (`signoff sim` of the convert
-bench at tt and 27 C, 2026-12-27) moves by one code each way; one code at 1024 cycles is about
-0.74 K, so those runs bound the shift rather than measure it. Bottom-plate sampling took the
+bench at tt and 27 C, 2026-12-27, with the supply readout in the sampler) moves by at most one
+code; one code at 1024 cycles is about 0.72 K, so those runs bound the shift rather than measure
+it. Bottom-plate sampling took the
 model's shift at 10 C from -0.92/+0.74 C to -0.55/+0.55 C (design notes, "The plates left phi1
 before S_az opened"). Most of what is left is the front end's: VBE and dVBE rise with vdd because
 the branch currents are (vdd - VBE)/R. The model's shift moves in steps of the 4096-cycle reading,

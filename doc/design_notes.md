@@ -880,3 +880,19 @@ the zero charge of the last reset.
   adds its 13 units). On the same transistor runs model_state read 0.23 mV at 70 C for every
   variant above, and 0.16 and 0.56 mV at 0 and 70 C on the first one, and e2 came down from
   about 10 mV to under 1 mV.
+
+## The supply-path fault
+
+tests/faults/cv_not_swapped.patch leaves Cv with its temperature-mode switches in supply mode, a
+slip of adding the supply readout without giving Cv its new role. The supply packet then carries
+VDD + VBE and the reference packet alpha dVBE alone. On transistors (`signoff sim` of a patched
+copy, 2026-12-27, schematic) supply_density at tt and 35 C read 24 ones of 128 against mu_s =
+0.424, density_err 0.237 against 0.012, and supply_packets read 2.12, 2.64 and 1.54 at tt, ss_cold
+and ff_hot against 0.05.
+
+CI plants the fault against supply_packets, not supply_density. signoff gives each [[fault]] the
+cores divided by the number of faults (8 // 3 = 2 here) and reruns the fault's row at every point,
+so on supply_density the fault would run nine 128-cycle whole-circuit runs on two cores, five
+rounds of about 3.5 minutes after the spec phase, and CI would pass 45 minutes. On the settle
+bench it reruns three runs of one to two minutes. `make supply-fault` runs the patched copy on
+supply_density at one corner outside CI, and signoff/pending keeps the row open.
