@@ -7,21 +7,20 @@ ones-density over 128 cycles, whole circuit with the logic in d_cosim
 
 * SUPPLIES
 vdd vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
 
 * CONTROLS
-* The clock comes straight from a source with 0.2 ns edges, as from a clock tree's last buffer. Two
-* kit inverters here cost 5 % more time points and moved no state by more than 3 uV (design notes).
-vclk clk 0 pulse(0 {vdd} 0.5u 0.2n 0.2n 0.5u 1u)
+vclk clk0 0 pulse(0 {vdd} 0.5u 0.2n 0.2n 0.5u 1u)
+rclk clk0 clkin 1k
+xclk clkin 0 0 vdrv vdrv clkb sky130_fd_sc_hd__inv_1
+xclk2 clkb 0 0 vdrv vdrv clk sky130_fd_sc_hd__inv_1
 ven en0 0 pwl(0 0 2.505u 0 2.5052u {vdd})
 ren en0 en 1k
 vrstn rstn 0 {vdd}
-vmode mode 0 0
 
-xctrl vdd 0 clk rstn en 0 0 0 mode bs pd rst mode_held c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 f0 f1 valid busy
-+ ut_ctrl_cosim
-xafe vdd 0 clk pd rst bs mode_held vo vm ulutherm_afe
+xctrl vdd 0 clk rstn en 0 0 0 bs pd rst c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 f0 f1 valid busy ut_ctrl_cosim
+xafe vdd 0 clk pd rst bs vo vm ulutherm_afe
 cw_rst rst 0 15f
-cw_mode mode_held 0 15f
 
 * SAVED VECTORS
 * vo against vg, the amplifier's input, gives the integrator state at each comparator decision.

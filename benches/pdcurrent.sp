@@ -1,6 +1,5 @@
 power-down supply current with the clock running
 .option noopiter
-.option klu
 .include ip/ulutherm.sp
 
 * SUPPLIES
@@ -17,7 +16,7 @@ xclk2 clkb 0 0 vdd vdd clk sky130_fd_sc_hd__inv_1
 ven en 0 0
 vrstn rstn 0 {vdd}
 
-xdut vdd 0 clk rstn en 0 0 0 0 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 f0 f1 valid busy ulutherm
+xdut vdd 0 clk rstn en 0 0 0 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 f0 f1 valid busy ulutherm
 
 * SAVED VECTORS
 .save vdd#branch

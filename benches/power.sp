@@ -1,6 +1,5 @@
 conversion power at 1 MHz with the logic as kit cells
 .option noopiter
-.option klu
 .include ip/ulutherm.sp
 
 * SUPPLIES
@@ -17,7 +16,7 @@ ven en0 0 pwl(0 0 2.505u 0 2.5052u {vdd})
 ren en0 en 1k
 vrstn rstn 0 {vdd}
 
-xdut vdd 0 clk rstn en 0 0 0 0 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 f0 f1 valid busy ulutherm
+xdut vdd 0 clk rstn en 0 0 0 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 f0 f1 valid busy ulutherm
 
 * SAVED VECTORS
 .save v(vdd) vdd#branch

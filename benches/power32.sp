@@ -2,7 +2,6 @@ conversion power at 1 MHz over 32 cycles and over the power bench's 16, logic as
 * Outside CI (benches/power32.toml): the power bench's deck, run on to 32 cycles, so that one run
 * shows whether its 16-cycle average stands for the plan's 32.
 .option noopiter
-.option klu
 .include ip/ulutherm.sp
 
 * SUPPLIES
@@ -19,7 +18,7 @@ ven en0 0 pwl(0 0 2.505u 0 2.5052u {vdd})
 ren en0 en 1k
 vrstn rstn 0 {vdd}
 
-xdut vdd 0 clk rstn en 0 0 0 0 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 f0 f1 valid busy ulutherm
+xdut vdd 0 clk rstn en 0 0 0 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 f0 f1 valid busy ulutherm
 
 * SAVED VECTORS
 .save v(vdd) vdd#branch

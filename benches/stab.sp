@@ -16,8 +16,6 @@ rpd pds pd 1k
 vrsts rsts 0 0
 rrst rsts rst 1k
 vbs bs0 0 0
-* mode is stepped to the supply mode for the last two cases, where Cint_s joins Cint
-vmode mode 0 0
 rbs bs0 bs 1k
 xbsb bs 0 0 vdd vdd bsb sky130_fd_sc_hd__inv_1
 
@@ -41,7 +39,7 @@ vfb fbdrive vofb 0
 xfb vdd vdd 0 ret vofb vmfb az azb oe oeb ut_integrator
 lret vg ret 1g
 xfe vdda_fe 0 vbe1 vbe8 ut_frontend
-xsmp vdd 0 clk pd rst bs bsb mode vbe1 vbe8 ret vofb az azb oe oeb cclk ut_sampler
+xsmp vdd 0 clk pd rst bs bsb vbe1 vbe8 ret az azb oe oeb cclk ut_sampler
 
 * FEEDBACK LOAD ON THE FORWARD OUTPUT
 * xref is xfb with S_o open and the same gate signal. The difference of their vo currents is the
@@ -85,19 +83,10 @@ set vhi = "$&vhi"
 alter vbs dc = $vhi
 tran 1n 0.7u 0.65u
 write stab_bs1.raw
-alter vmode dc = $vhi
-alter vbs dc = 0
-tran 1n 0.7u 0.65u
-write stab_s0.raw
-alter vbs dc = $vhi
-tran 1n 0.7u 0.65u
-write stab_s1.raw
 * signoff runs this deck as run.sp in the run's folder; a failed copy leaves no stab_bs*.sp, and
 * the source below then voids the run
 shell python3 $ROOT/tools/hold_state.py run.sp stab_bs0.raw stab_bs0.sp
 shell python3 $ROOT/tools/hold_state.py run.sp stab_bs1.raw stab_bs1.sp
-shell python3 $ROOT/tools/hold_state.py run.sp stab_s0.raw stab_s0.sp
-shell python3 $ROOT/tools/hold_state.py run.sp stab_s1.raw stab_s1.sp
 
 * bs = 0
 source stab_bs0.sp
@@ -139,108 +128,34 @@ meas ac dc_loop_db_bs1 find loop_db at=1k
 meas ac ugf_hz_bs1 when loop_db=0
 meas ac phase_deg_bs1 find loop_deg at=ugf_hz_bs1
 
-* bs = 1, kept
-set r1_1 = "$&r1_bs1"
-set r8_1 = "$&r8_bs1"
-set db1 = "$&dc_loop_db_bs1"
-set ugf1 = "$&ugf_hz_bs1"
-set ph1 = "$&phase_deg_bs1"
-
-* SUPPLY MODE, bs = 0
-source stab_s0.sp
-alter vmode dc = $vhi
-alter vbs dc = 0
-op
-set azs0 = "$&v(az)"
-set oes0 = "$&v(oe)"
-ac dec 40 1k 10g
-let loop = -v(ret) / v(vg)
-let loop_db = db(loop)
-let loop_deg = 180 / pi * cph(loop)
-let r1 = mag(v(vbe1) / v(ret))
-let r8 = mag(v(vbe8) / v(ret))
-meas ac r1_s0 find r1 at=1meg
-meas ac r8_s0 find r8 at=1meg
-meas ac dc_loop_db_s0 find loop_db at=1k
-meas ac ugf_hz_s0 when loop_db=0
-meas ac phase_deg_s0 find loop_deg at=ugf_hz_s0
-set r1_s0v = "$&r1_s0"
-set r8_s0v = "$&r8_s0"
-set dbs0 = "$&dc_loop_db_s0"
-set ugfs0 = "$&ugf_hz_s0"
-set phs0 = "$&phase_deg_s0"
-
-* SUPPLY MODE, bs = 1
-source stab_s1.sp
-alter vmode dc = $vhi
-alter vbs dc = $vhi
-op
-set azs1 = "$&v(az)"
-set oes1 = "$&v(oe)"
-ac dec 40 1k 10g
-let loop = -v(ret) / v(vg)
-let loop_db = db(loop)
-let loop_deg = 180 / pi * cph(loop)
-let r1 = mag(v(vbe1) / v(ret))
-let r8 = mag(v(vbe8) / v(ret))
-meas ac r1_s1 find r1 at=1meg
-meas ac r8_s1 find r8 at=1meg
-meas ac dc_loop_db_s1 find loop_db at=1k
-meas ac ugf_hz_s1 when loop_db=0
-meas ac phase_deg_s1 find loop_deg at=ugf_hz_s1
-set r1_s1v = "$&r1_s1"
-set r8_s1v = "$&r8_s1"
-set dbs1 = "$&dc_loop_db_s1"
-set ugfs1 = "$&ugf_hz_s1"
-set phs1 = "$&phase_deg_s1"
-
 * CHECKS AND FIGURES
 * phi2: S_az open and S_o closed; Cdv on vbe8 for bs = 0, Cv on vbe1 for bs = 1
 let half = $vhi / 2
 let bad = ($az0 gt half) + ($oe0 lt half) + ($az1 gt half) + ($oe1 lt half)
-let bad = bad + ($azs0 gt half) + ($oes0 lt half) + ($azs1 gt half) + ($oes1 lt half)
-let bad = bad + ($r8_0 lt 10 * $r1_0) + ($r1_1 lt 10 * $r8_1)
-let bad = bad + ($r8_s0v lt 10 * $r1_s0v) + ($r1_s1v lt 10 * $r8_s1v)
-echo "phi2 check: az $az0, $az1, $azs0 and $azs1 V, oe $oe0, $oe1, $oes0 and $oes1 V"
-echo "phi2 check: |vbe1/vret| $r1_0, $r1_1, $r1_s0v and $r1_s1v, |vbe8/vret| $r8_0, $r8_1, $r8_s0v and $r8_s1v at 1 MHz"
+let bad = bad + ($r8_0 lt 10 * $r1_0) + (r1_bs1 lt 10 * r8_bs1)
+echo "phi2 check: az $az0 and $az1 V, oe $oe0 and $oe1 V"
+echo "phi2 check: |vbe1/vret| $r1_0 and $&r1_bs1, |vbe8/vret| $r8_0 and $&r8_bs1 at 1 MHz"
 if bad gt 0
   echo "error: the sampler is not held in phi2 with the bs asked for"
   quit 1
 end
 let pm_bs0_deg = 180 + $ph0
-let pm_bs1_deg = 180 + $ph1
-let pm_s0_deg = 180 + $phs0
-let pm_s1_deg = 180 + $phs1
+let pm_bs1_deg = 180 + phase_deg_bs1
 let ugf_bs0_mhz = $ugf0 / 1e6
-let ugf_bs1_mhz = $ugf1 / 1e6
-let ugf_s0_mhz = $ugfs0 / 1e6
-let ugf_s1_mhz = $ugfs1 / 1e6
+let ugf_bs1_mhz = ugf_hz_bs1 / 1e6
 echo "pm_bs0_deg = $&pm_bs0_deg"
 echo "pm_bs1_deg = $&pm_bs1_deg"
-echo "pm_supply_bs0_deg = $&pm_s0_deg"
-echo "pm_supply_bs1_deg = $&pm_s1_deg"
 echo "ugf_bs0_mhz = $&ugf_bs0_mhz"
 echo "ugf_bs1_mhz = $&ugf_bs1_mhz"
-echo "ugf_supply_bs0_mhz = $&ugf_s0_mhz"
-echo "ugf_supply_bs1_mhz = $&ugf_s1_mhz"
-* the worst case gives pm_deg, with its loop gain and unity-gain frequency
-let pm_deg = pm_bs0_deg
-let loop_db = $db0
-let ugf_mhz = ugf_bs0_mhz
-if pm_bs1_deg lt pm_deg
+* the worse bs gives pm_deg, with its loop gain and unity-gain frequency
+if pm_bs1_deg lt pm_bs0_deg
   let pm_deg = pm_bs1_deg
-  let loop_db = $db1
+  let loop_db = dc_loop_db_bs1
   let ugf_mhz = ugf_bs1_mhz
-end
-if pm_s0_deg lt pm_deg
-  let pm_deg = pm_s0_deg
-  let loop_db = $dbs0
-  let ugf_mhz = ugf_s0_mhz
-end
-if pm_s1_deg lt pm_deg
-  let pm_deg = pm_s1_deg
-  let loop_db = $dbs1
-  let ugf_mhz = ugf_s1_mhz
+else
+  let pm_deg = pm_bs0_deg
+  let loop_db = $db0
+  let ugf_mhz = ugf_bs0_mhz
 end
 echo "loop_db = $&loop_db"
 echo "ugf_mhz = $&ugf_mhz"

@@ -1,6 +1,5 @@
 integrator start-up from supply ramps of 10 us and 1 us with pd low and rst high
 .option noopiter
-.option klu
 
 * SUPPLY RAMPS
 * Two copies of the front end, each on its own supply. One ramps over 10 us; the other ramps over
@@ -24,8 +23,8 @@ xpd1 vdd1 0 0 vdd1 vdd1 pd1 sky130_fd_sc_hd__inv_1
 xrst1 0 0 0 vdd1 vdd1 rst1 sky130_fd_sc_hd__inv_1
 
 .include ip/ulutherm_afe.sp
-xafe10 vdd10 0 clk10 pd10 rst10 bs10 0 vo10 vm10 ulutherm_afe
-xafe1 vdd1 0 clk1 pd1 rst1 bs1 0 vo1 vm1 ulutherm_afe
+xafe10 vdd10 0 clk10 pd10 rst10 bs10 vo10 vm10 ulutherm_afe
+xafe1 vdd1 0 clk1 pd1 rst1 bs1 vo1 vm1 ulutherm_afe
 
 * SAVED VECTORS
 * cclk's edges start the blanking of the comparator's kicks

@@ -1,6 +1,5 @@
 wake-up from en with the logic as kit cells, timed inside the reset that ut_ctrl holds after en
 .option noopiter
-.option klu
 .include ip/ulutherm.sp
 
 * SUPPLY AND CONTROLS
@@ -16,7 +15,7 @@ ren en0 en 1k
 vrstn rstn 0 {vdd}
 
 * ut_ctrl drives rst itself: high from en until its fifth rising clk edge, at 5.5 us
-xdut vdd 0 clk rstn en 0 0 0 0 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 f0 f1 valid busy ulutherm
+xdut vdd 0 clk rstn en 0 0 0 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 f0 f1 valid busy ulutherm
 
 * SAVED VECTORS
 * vo and vm are timed; cclk's edges start the blanking of the comparator's kicks, and rst's fall

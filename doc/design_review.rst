@@ -10,9 +10,7 @@ Cases 19 and 20 came from trials of looser simulator settings and from the stabi
 time. Cases 21 to 23 came from the first runs of the model's fit deck against the density bench's
 packets. Cases 24 to 29 come from a review of the built circuit and of the supply-readout plan,
 which traced the ring's gate levels, the model and its fit, the wire loads and the control logic
-by hand on the netlists. Cases 30 to 34 come from a review of the supply-readout plan, worked by
-hand against the built circuit and the fitted model values, and case 35 from the first runs of
-the supply readout. Each row below gives the failing case, its severity, the fix or the reason for none, and the
+by hand on the netlists. Each row below gives the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it now.
 
 .. list-table::
@@ -271,53 +269,3 @@ test or run that covers it now.
      - Row 1 corrected. The clock's last kit inverter runs from the IP's supply in the pdcurrent
        bench.
      - pdcurrent bench (pd_current, pd_current_fast).
-   * - 30
-     - In supply mode the reference packet Cu (VBE + alpha dVBE) on Cint's 11 units is about
-       -112 mV, past the -105 mV over which int_gain is proven, and a supply packet of half a unit
-       at 1.98 V with the ff_hot threshold reaches about +112 mV against +90 mV.
-     - serious
-     - Cint_s of 13 units joins Cint in supply mode. The supply packet is one whole unit Cs, the
-       larger packet, and takes the state down, where 105 mV is proven; a half unit would have set
-       its ratio to Cv by its periphery. The settle and stab benches run both modes.
-     - supply_residue_top and supply_residue_bottom (supply_density) at every corner and 0, 35 and
-       70 C; int_settle and int_stability with the supply-mode packets; supply_packets.
-   * - 31
-     - VREF follows the supply it measures: the branch currents are (VDD - VBE)/R, so VREF rises
-       tens of mV a volt, while the model had no vdd input and a supply error row on the model
-       would not see it.
-     - serious
-     - The model takes VBE and dVBE against vdd, fitted from front-end sweeps at 1.62, 1.8 and
-       1.98 V at each corner, and the reading is corrected with that law and the nominal
-       constants.
-     - supply_error at every corner and 12 samples; supply_agreement and supply_state at 1.62,
-       1.8 and 1.98 V.
-   * - 32
-     - The drift and quantisation lines of the plan's supply budget were short: VREF drifts 0.22
-       to 0.32 mV/K, and at 1024 cycles one code is 7 to 8 mV of supply.
-     - moderate
-     - Readings and the trim at 4096 cycles; the reading takes VREF at the temperature read in the
-       same wake.
-     - supply_error (the model converts a temperature and a supply in each wake).
-   * - 33
-     - A plate left floating in phi2 keeps its switch's turn-off charge and hands it to Cint; in
-       supply mode a floating Cdv would add about 1 % to the supply packet.
-     - serious
-     - No plate floats in phi2 in either mode. Cv takes Cdv's gates in supply mode, and Cs holds its
-       vss switch across the edge for bs = 0 and its vdd switch for bs = 1.
-     - supply_density, supply_packets and supply_settle at every corner (the settle_supply bench).
-   * - 34
-     - The model could not see the supply path's own errors, and one count at 128 cycles is about
-       60 mV of supply, so a count comparison alone says little.
-     - serious
-     - supply_agreement compares counts, and supply_state compares the 128 states in mV, with the
-       model fitted to the same die's block runs in supply mode.
-     - supply_agreement and supply_state at tt, 27 C, 1.62, 1.8 and 1.98 V.
-   * - 35
-     - The model's integrator kept every state whole, while on transistors a packet loses about
-       1 % of the state it starts from, and the fit's first packet after each release carried the
-       release's own charge. model_state read 5.25 mV at 70 C, past 5 mV, and the model's
-       temperature error was optimistic.
-     - serious
-     - The model has the share kappa, fitted against the states the packets start from, and the
-       fit leaves out the first packet after each release.
-     - model_state and supply_state; tests/test_fit.py fits kappa back from synthetic runs.

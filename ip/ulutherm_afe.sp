@@ -1,11 +1,11 @@
 * ulutherm_afe: the five analog blocks wired, with estimated loads on the routes between them
 
-.subckt ulutherm_afe vdd vss clk pd rst bs mode vo vm
+.subckt ulutherm_afe vdd vss clk pd rst bs vo vm
 
 * BLOCKS
 xpwr vdd vss pd vdda_fe vdda_int ut_pwrsw
 xfe vdda_fe vss vbe1 vbe8 ut_frontend
-xsmp vdd vss clk pd rst bs bsb mode vbe1 vbe8 vg vo az azb oe oeb cclk ut_sampler
+xsmp vdd vss clk pd rst bs bsb vbe1 vbe8 vg az azb oe oeb cclk ut_sampler
 xint vdda_int vdd vss vg vo vm az azb oe oeb ut_integrator
 xcmp vdd vss vo vm cclk pd bs bsb ut_comparator
 xrt vss vbe1 vbe8 vg vo vm az azb oe oeb cclk bs bsb pd vdda_fe vdda_int ut_routes
@@ -22,18 +22,17 @@ xrt vss vbe1 vbe8 vg vo vm az azb oe oeb cclk bs bsb pd vdda_fe vdda_int ut_rout
 .subckt ut_routes vss vbe1 vbe8 vg vo vm az azb oe oeb cclk bs bsb pd vdda_fe vdda_int
 
 * SUMMING NODE
-* 50 um along the sampler's array (Cdv, Cv, Cs and Cint_s) to the integrator's vg port, between two
-* vss tracks at 1 um: 0.05 + 2 x 0.053 fF/um
-cw_vg vg vss 8f
+* 30 um from the sampling capacitors' top plates to the integrator's vg port, between two vss
+* tracks at 1 um: 0.05 + 2 x 0.053 fF/um
+cw_vg vg vss 5f
 * Where az and azb leave their bundle for S_az they pass the vg track, about 2 um each at 1 um
 * spacing: 0.1 fF each. The share of their swing after S_az has opened stays on vg.
 cc_az az vg 0.1f
 cc_azb azb vg 0.1f
 
 * ANALOG NODES
-* vo: 60 um to S_o's far side and the comparator input, and 40 um on to S_os beside Cint_s;
-* vm: 40 um to the comparator
-cw_vo vo vss 12f
+* vo: 60 um to S_o's far side and the comparator input; vm: 40 um to the comparator
+cw_vo vo vss 8f
 cw_vm vm vss 5f
 * vbe1 and vbe8: 150 um from the front end to the bottom-plate switches
 cw_vbe1 vbe1 vss 20f

@@ -1,6 +1,6 @@
 * ut_sampler: switch phases, bs and reset latches, bottom-plate switches and sampling capacitors
 
-.subckt ut_sampler vdd vss clk pd rst bs bsb mode vbe1 vbe8 vg vo az azb oe oeb cclk
+.subckt ut_sampler vdd vss clk pd rst bs bsb vbe1 vbe8 vg az azb oe oeb cclk
 
 * Gates take the smallest width that drives their load (n 0.42/0.18, p 0.84/0.18), so each
 * edge moves only a few femtofarads. Diffusions are 0.29 um long. The gates are 0.18 um long, not
@@ -161,22 +161,11 @@ xph1n ph1 azb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd
 xph1bp ph1b ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xph1bn ph1b ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* MODE
-* mode is held by ut_ctrl and moves only while rst is high, with every switch in its reset state.
-* It reaches only the series gates of the switches below, which are static through a conversion,
-* so the mode adds no gate to the phase chain and no edge to a cycle.
-xmodebp modeb mode vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmodebn modeb mode vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
 * PLATE SELECTION
-* Temperature mode: Cdv on vbe1 in phi1, to vbe8 for bs = 0, and left on vbe1 for bs = 1. Cv on vss
-* in phi1 and for bs = 0, to vbe1 for bs = 1. Cs stays on vss.
-* Supply mode: Cdv as in temperature mode. Cv follows Cdv's gates, on vbe1 in phi1 and for bs = 1,
-* to vss for bs = 0, so bs = 0 moves the reference VBE + alpha dVBE. Cs on vss in phi1 and for bs = 0,
-* to vdd for bs = 1.
-* No plate floats in phi2: a floating plate would keep its switch's turn-off charge and hand it to
-* Cint. Each hold term below keeps its switch closed across the edge.
-* sdv1 = ph1 or bsl
+* Cdv on vbe1 in phi1, to vbe8 for bs = 0, and left on vbe1 for bs = 1. No plate floats in phi2: a
+* floating plate would keep its switch's turn-off charge and hand it to Cint. Cv on vss in phi1 and
+* for bs = 0, to vbe1 for bs = 1.
+* sdv1 = ph1 or bsl: Cdv's vbe1 switch stays closed across the edge for bs = 1
 xsdv1p1 sdv1 ph1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsdv1p2 sdv1 bslb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsdv1n1 sdv1 ph1b sdv1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -192,20 +181,20 @@ xsdv8n2 sdv8 bsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122
 xsdv8n3 sdv8 rstl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsdv8bp sdv8b sdv8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsdv8bn sdv8b sdv8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* move1 = ph2c and bsl and not rstl
-xmove1p1 move11 ph2cb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xmove1p2 move12 bslb move11 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xmove1p3 move1 rstl move12 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xmove1n1 move1 ph2cb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmove1n2 move1 bslb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmove1n3 move1 rstl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmove1bp move1b move1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmove1bn move1b move1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* hold0 = ph1 or not bsl
-xhold0p1 hold0 ph1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xhold0p2 hold0 bsl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xhold0n1 hold0 ph1b hold0n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xhold0n2 hold0n bsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* sv1 = ph2c and bsl and not rstl
+xsv1p1 sv11 ph2cb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xsv1p2 sv12 bslb sv11 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xsv1p3 sv1 rstl sv12 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xsv1n1 sv1 ph2cb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsv1n2 sv1 bslb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsv1n3 sv1 rstl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsv1bp sv1b sv1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsv1bn sv1b sv1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* sv0 = ph1 or not bsl: Cv's vss switch stays closed across the edge for bs = 0
+xsv0p1 sv0 ph1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsv0p2 sv0 bsl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsv0n1 sv0 ph1b sv0n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsv0n2 sv0n bsl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * BOTTOM-PLATE SWITCHES
 * LVT transmission gates at L = 0.35 um on the vbe nodes, which sit near 0.8 V, about mid-supply at
@@ -217,38 +206,12 @@ xmdv1n vbe1 sdv1 bdv vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 
 xmdv1p vbe1 sdv1b bdv vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmdv8n vbe8 sdv8 bdv vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmdv8p vbe8 sdv8b bdv vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* Cv: move1 and hold0 in temperature mode, Cdv's sdv1 and sdv8 in supply mode. Where a gate of the
-* other mode would close Cv onto the wrong node, a static series gate on mode cuts it off. move1's
-* and sdv8's gates need none: they close only where the other mode's gates already hold Cv.
-xmv1n vbe1 move1 bv vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmv1p vbe1 move1b bv vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmv1sn vbe1 mode bvs vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmv1tn bvs sdv1 bv vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmv1tp bvs sdv1b bv vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmv0n bv hold0 bvt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmv0tn bvt modeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmv0sn bv sdv8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* Cs: a rail each side, so single devices with the full supply on their gates
-xmsdp bs1 move1b bsd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmsdtp bsd modeb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xms0n bs1 hold0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xms0tn bs1 modeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* SUPPLY-MODE INTEGRATING CAPACITOR SWITCH
-* Cint_s joins Cint through a gate on oe and oeb, so it opens and closes with S_o itself and the
-* ring's order holds for both, and a static gate on mode. Every reset empties Cint_s through the
-* rstl gate, so in temperature mode it floats from a zero charge and takes no share of a packet.
-* The gates are 2.4 times S_o's width, so the pair in series charges Cint_s's 13 units as fast as
-* S_o charges Cint's 11.
-xsosan vo oe vos vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsosap vo oeb vos vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsosbn vos mode vints vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsosbp vos modeb vints vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsosrn vos rstl vints vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmv1n vbe1 sv1 bv vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmv1p vbe1 sv1b bv vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmv0n bv sv0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * SAMPLING CAPACITORS
-* Cdv is ten units (alpha), Cv and Cs one unit each, top plates on vg. Cs is a whole unit, not
-* half of one, so the supply packet's ratio to Cv is set by matching alone.
+* Cdv is ten units (alpha), Cv one unit; top plates on vg
 xcdv0 vg bdv sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcdv1 vg bdv sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcdv2 vg bdv sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -260,24 +223,5 @@ xcdv7 vg bdv sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcdv8 vg bdv sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcdv9 vg bdv sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcv vg bv sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcs vg bs1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-
-* SUPPLY-MODE INTEGRATING CAPACITOR
-* 13 units join Cint's 11 in supply mode. The supply packet of up to 1.98 V, the larger one, takes
-* the state down, where the gain bench proves 105 mV; on 24 units it moves about 80 mV, and the
-* reference packet about 53 mV up, against 90 mV.
-xcints1 vg vints sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcints2 vg vints sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcints3 vg vints sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcints4 vg vints sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcints5 vg vints sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcints6 vg vints sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcints7 vg vints sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcints8 vg vints sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcints9 vg vints sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcints10 vg vints sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcints11 vg vints sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcints12 vg vints sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcints13 vg vints sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 .ends ut_sampler

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import os
 import sys
 from pathlib import Path
@@ -16,17 +15,16 @@ import measure_density  # noqa: E402
 import rawfile  # noqa: E402
 
 CYCLES = 128
-DENSITY_DECKS = {transfer.TEMPERATURE: transfer.ROOT / "benches/density.sp",
-                 transfer.SUPPLY: transfer.ROOT / "benches/supply_density.sp"}
+DENSITY_DECK = transfer.ROOT / "benches/density.sp"
 COSIM = transfer.ROOT / "benches/ut_ctrl_cosim.sp"
 COSIM_MODEL = transfer.ROOT / "build/logic/ut_ctrl_cosim.vvp"
 
 
 # WHOLE CIRCUIT
-# The density bench's own deck of the mode, on the corner's header and netlist. The d_cosim model is
-# linked into the run folder, because ngspice lowers the case of its path.
+# The density bench's own deck, on the corner's header and netlist. The d_cosim model is linked
+# into the run folder, because ngspice lowers the case of its path.
 
-def whole_circuit(folder, header, netlist, deck):
+def whole_circuit(folder, header, netlist):
     if not COSIM_MODEL.exists():
         raise ModelError(f"{COSIM_MODEL} is missing: run make cosim")
     link = folder / "ut_ctrl_cosim.vvp"
@@ -35,11 +33,11 @@ def whole_circuit(folder, header, netlist, deck):
     cosim = COSIM.read_text().replace("$ROOT/build/logic/ut_ctrl_cosim.vvp", "ut_ctrl_cosim.vvp")
     (folder / "ut_ctrl_cosim.sp").write_text(cosim)
 
-    title, _, body = deck.read_text().partition("\n")
+    title, _, body = DENSITY_DECK.read_text().partition("\n")
     body = body.replace(".include benches/ut_ctrl_cosim.sp", ".include ut_ctrl_cosim.sp")
     body = body.replace(".include ip/ulutherm_afe.sp", f'.include "{transfer.ROOT / "ip/ulutherm_afe.sp"}"')
     if ".include ut_ctrl_cosim.sp" not in body or "ulutherm_afe.sp\"" not in body:
-        raise ModelError(f"{deck} no longer includes the blocks as expected")
+        raise ModelError(f"{DENSITY_DECK} no longer includes the blocks as expected")
     body = body.replace(".end\n", "").rstrip()
     (folder / "whole.sp").write_text("\n".join([title, f'.include "{header}"', f'.include "{netlist}"', body, ".end", ""]))
 
@@ -50,27 +48,20 @@ def whole_circuit(folder, header, netlist, deck):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="The model against the whole circuit over 128 cycles.")
-    parser.add_argument("--supply", action="store_true", help="in supply mode, on benches/supply_density.sp")
-    mode = transfer.SUPPLY if parser.parse_args().supply else transfer.TEMPERATURE
     try:
         if not os.environ.get("SIGNOFF_DIR"):
             raise ModelError("run under signoff: SIGNOFF_DIR is not set")
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         temperature = float(os.environ["SIGNOFF_TEMP"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
 
         fitted, checks = fit.run(folder / "fit", header, netlist)
-        if mode == transfer.SUPPLY and not fit.has_supply_model(fitted):
-            raise ModelError("the supply-mode packets were not fitted")
         arguments = transfer.read_arguments(folder / "fit/model.args")
-        model = transfer.convert(folder, arguments, [transfer.Job(temperature, 0, vdd, mode)])[0]
-        bits, states = whole_circuit(folder, header, netlist, DENSITY_DECKS[mode])
+        model = transfer.convert(folder, arguments, [(temperature, 0)])[0]
+        bits, states = whole_circuit(folder, header, netlist)
         # The model's states along the transistors' own bits
-        replayed = transfer.model_states(folder, arguments, bits, temperature, vdd, mode)
-    except (fit.FitError, ModelError, rawfile.RawFileError, rawfile.MeasurementError, KeyError, ValueError,
-            OSError) as error:
+        replayed = transfer.model_states(folder, arguments, bits, temperature)
+    except (fit.FitError, ModelError, rawfile.RawFileError, rawfile.MeasurementError, KeyError, ValueError) as error:
         print(f"agree: {error}", file=sys.stderr)
         return 1
 
@@ -84,10 +75,7 @@ def main():
     print(f"state_diff_cycle = {worst}")
     print(f"state_rms_mv = {float(np.sqrt(np.mean(difference ** 2))):.4f}")
     print(f"code_model = {model.code}")
-    names = ["alpha", "cu_over_cint", "e1", "e2", "gain_ref", "threshold"]
-    if mode == transfer.SUPPLY:
-        names += ["cu_over_cint_s", "e_supply", "e_reference"]
-    for name in names:
+    for name in ("alpha", "cu_over_cint", "e1", "e2", "gain_ref", "threshold"):
         print(f"{name} = {fitted[name]:.6g}")
     return 0
 

@@ -4,7 +4,6 @@ import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
-from typing import NamedTuple
 
 import fit
 
@@ -20,37 +19,15 @@ TRIM_OSR = 5
 # Conversion lengths of osr 0 to 5
 LENGTHS = {setting: 128 << setting for setting in range(6)}
 
-# Modes of ut_ctrl
-TEMPERATURE, SUPPLY = 0, 1
-
-# Supply readings: each point of the sweep converts the temperature at the osr of temp_error and
-# then the supply at 4096 cycles in the same wake. The one-point trim is the reading at 1.8 V, 27 C.
-SUPPLY_OSR = 5
-SUPPLY_TEMPERATURE_OSR = 3
-SUPPLY_TRIM = (1.8, 27.0)
-SUPPLY_SWEEP_VDD = [round(1.62 + 0.02 * step, 4) for step in range(19)]
-SUPPLY_SWEEP_TEMPERATURES = [10.0 * step for step in range(8)]
-READING_STEPS = 12
-
 
 class ModelError(Exception):
     pass
 
 
-class Job(NamedTuple):
-    temperature: float
-    osr: int
-    vdd: float = fit.REFERENCE_SUPPLY
-    mode: int = TEMPERATURE
-    follows: bool = False  # in the same wake as the job before
-
-
 @dataclass
 class Conversion:
     temperature: float
-    vdd: float
     osr: int
-    mode: int
     code: int
     frac: int
     ones: int
@@ -81,14 +58,13 @@ def compile_model(folder):
 
 
 def convert(folder, arguments, jobs, name="jobs"):
-    """Run the conversions [Job] on the model with the given plusargs."""
+    """Run the conversions [(temperature, osr)] on the model with the given plusargs."""
     folder = Path(folder)
     program = folder / "ut_model_tb.vvp"
     if not program.exists():
         program = compile_model(folder)
     job_file = folder / f"{name}.txt"
-    job_file.write_text("".join(f"{job.temperature:.4f} {job.vdd:.4f} {job.osr} {job.mode} {int(job.follows)}\n"
-                                for job in jobs))
+    job_file.write_text("".join(f"{temperature:.4f} {setting}\n" for temperature, setting in jobs))
     done = subprocess.run(["vvp", "-n", str(program), f"+jobs={job_file}", *arguments],
                           capture_output=True, text=True, timeout=600)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
@@ -100,7 +76,7 @@ def convert(folder, arguments, jobs, name="jobs"):
     return results
 
 
-def model_states(folder, arguments, bits, temperature, vdd=fit.REFERENCE_SUPPLY, mode=TEMPERATURE):
+def model_states(folder, arguments, bits, temperature):
     """The model's vo - vg in V after each of the given bits, from reset at temperature in C."""
     if any(bit not in (0, 1) for bit in bits):
         raise ModelError("bits must be 0 or 1")
@@ -108,8 +84,8 @@ def model_states(folder, arguments, bits, temperature, vdd=fit.REFERENCE_SUPPLY,
     program = compile_bench(folder, "ut_state_tb", [str(ROOT / "model/ut_state_tb.sv"), str(ROOT / "model/ut_modulator.sv")])
     bit_file = folder / "bits.txt"
     bit_file.write_text("".join(f"{int(bit)}\n" for bit in bits))
-    done = subprocess.run(["vvp", "-n", str(program), f"+bits={bit_file}", f"+temp={temperature:.4f}",
-                           f"+vdd={vdd:.4f}", f"+mode={mode}", *arguments], capture_output=True, text=True, timeout=600)
+    done = subprocess.run(["vvp", "-n", str(program), f"+bits={bit_file}", f"+temp={temperature:.4f}", *arguments],
+                          capture_output=True, text=True, timeout=600)
     (folder / "states.log").write_text(done.stdout + done.stderr)
     values = []
     for line in done.stdout.splitlines():
@@ -129,17 +105,17 @@ def model_states(folder, arguments, bits, temperature, vdd=fit.REFERENCE_SUPPLY,
 
 
 def parse_conversions(text):
-    """The testbench's 'conversion T vdd osr mode code frac ones' lines."""
+    """The testbench's 'conversion T osr code frac ones' lines."""
     results = []
     for line in text.splitlines():
         if line.startswith("conversion "):
             fields = line.split()
             try:
-                if len(fields) != 8:
-                    raise ValueError
-                results.append(Conversion(float(fields[1]), float(fields[2]), *map(int, fields[3:8])))
-            except ValueError:
+                results.append(Conversion(float(fields[1]), *map(int, fields[2:6])))
+            except (ValueError, IndexError, TypeError):
                 raise ModelError(f"garbled model output '{line}'") from None
+            if len(fields) != 6:
+                raise ModelError(f"garbled model output '{line}'")
     return results
 
 
@@ -168,76 +144,6 @@ def errors(conversions, low, high):
     return worst
 
 
-def sweep_jobs(settings, vdd=fit.REFERENCE_SUPPLY, step=2.5):
+def sweep_jobs(settings, step=2.5):
     temperatures = [index * step for index in range(int(round(70 / step)) + 1)]
-    return [Job(temperature, setting, vdd) for setting in settings for temperature in temperatures]
-
-
-# SUPPLY FROM A READING
-# In supply mode the ones density mu balances the two packets,
-#   mu (vdd + e_supply - drift) = (1 - mu) (VREF(T, vdd) + e_reference + drift),
-# with drift = e_cycle_tc (T - t_ref), so vdd = (VREF + e_reference + drift) (1 - mu)/mu - e_supply + drift.
-# VREF follows vdd through the front end, so the reading is iterated from the reference supply, and
-# each step cuts the error about ten times.
-
-def supply_reading(mu, celsius, constants):
-    """vdd in V from a supply-mode reading mu, the temperature read in C and the model's constants."""
-    if not 0 < mu < 1:
-        raise ModelError(f"supply-mode reading {mu:.6g} is outside (0, 1)")
-    kelvin = celsius + fit.ZERO_CELSIUS
-    drift = constants["e_cycle_tc"] * (kelvin - constants["t_ref"])
-    volts = previous = fit.REFERENCE_SUPPLY
-    for _ in range(READING_STEPS):
-        previous = volts
-        reference = float(fit.vref(constants, kelvin, volts)) + constants["e_reference"] + drift
-        volts = reference * (1 - mu) / mu - constants["e_supply"] + drift
-    if abs(volts - previous) > 1e-9:
-        raise ModelError(f"the supply reading of {mu:.6g} at {celsius:.2f} C does not settle")
-    return volts
-
-
-def supply_jobs():
-    """The temperature trim readings at 1.8 V, then a temperature and a supply conversion in one
-    wake at the supply trim point and at each point of the sweep."""
-    jobs = [Job(temperature, TRIM_OSR) for temperature in TRIM]
-    sweep = [(vdd, temperature) for vdd in SUPPLY_SWEEP_VDD for temperature in SUPPLY_SWEEP_TEMPERATURES]
-    for vdd, temperature in [SUPPLY_TRIM] + sweep:
-        jobs += [Job(temperature, SUPPLY_TEMPERATURE_OSR, vdd),
-                 Job(temperature, SUPPLY_OSR, vdd, SUPPLY, follows=True)]
-    return jobs
-
-
-@dataclass
-class SupplyErrors:
-    trimmed_mv: float  # largest |trimmed reading - vdd|
-    untrimmed_mv: float  # the same without the trim
-    worst_vdd: float  # V, where the trimmed error is largest
-    worst_temperature: float  # C
-    trim_reading: float  # V, the untrimmed reading at the trim point
-
-
-def supply_readings(results, constants):
-    """[(vdd, temperature, reading)] of the supply sweep and the one-point trim's scale, from the
-    conversions of supply_jobs read with the given constants."""
-    jobs = supply_jobs()
-    if len(results) != len(jobs):
-        raise ModelError(f"{len(results)} conversions for the supply sweep, {len(jobs)} expected")
-    for job, result in zip(jobs, results):
-        if ((job.osr, job.mode) != (result.osr, result.mode) or abs(job.temperature - result.temperature) > 1e-3
-                or abs(job.vdd - result.vdd) > 1e-4):
-            raise ModelError(f"conversions out of order at {result.vdd:.3f} V, {result.temperature:.1f} C")
-    low, high = (conversion.reading for conversion in results[:2])
-    readings = []
-    for temperature, supply in zip(results[2::2], results[3::2]):
-        celsius = trimmed(temperature.reading, low, high)
-        readings.append((supply.vdd, supply.temperature, supply_reading(supply.reading, celsius, constants)))
-    return readings[1:], SUPPLY_TRIM[0] / readings[0][2], readings[0][2]
-
-
-def supply_errors(results, constants):
-    """The supply sweep's errors, from the conversions of supply_jobs read with the given constants."""
-    sweep, scale, trim_reading = supply_readings(results, constants)
-    untrimmed = max(abs(reading - vdd) for vdd, _, reading in sweep)
-    worst_vdd, worst_temperature, reading = max(sweep, key=lambda point: abs(point[2] * scale - point[0]))
-    return SupplyErrors(abs(reading * scale - worst_vdd) * 1e3, untrimmed * 1e3, worst_vdd, worst_temperature,
-                        trim_reading)
+    return [(temperature, setting) for setting in settings for temperature in temperatures]

@@ -9,40 +9,35 @@ module ut_model_tb;
   logic       rst_n;
   logic       en;
   logic [2:0] osr = 3'd0;
-  logic       mode = 1'b0;
   logic       bs;
   logic       pd, rst, valid, busy;
-  logic       mode_held;
   logic [9:0] code;
   logic [1:0] frac;
 
   ut_ctrl dut (.*);
   ut_modulator model (
-      .clk (clk),
-      .rst (rst),
-      .mode(mode_held),
-      .bs  (bs)
+      .clk(clk),
+      .rst(rst),
+      .bs (bs)
   );
 
   always #500 clk = ~clk;
 
   // ONES COUNT
-  // The model's own bits, counted where ut_ctrl counts them, from zero in each conversion's reset
+  // The model's own bits, counted where ut_ctrl counts them
 
   integer ones = 0;
 
   always @(negedge clk)
-    if (pd || rst) ones = 0;
-    else ones += bs;
+    if (pd) ones = 0;
+    else if (!rst) ones += bs;
 
   // JOBS
-  // Each line holds a temperature in C, a supply in V, an osr setting, a mode, and 1 where the
-  // conversion follows the one before in the same wake. A new wake starts from sleep. A following
-  // conversion loads its osr and mode in the reset cycle after valid, as ut_ctrl runs back to back.
+  // Each line holds a temperature in C and an osr setting. Every conversion starts from sleep.
 
   string  jobs;
-  integer file, count, setting, mode_setting, follows, done;
-  real    temperature, supply;
+  integer file, count, setting, done;
+  real    temperature;
 
   initial begin
     if (!$value$plusargs("jobs=%s", jobs)) $fatal(1, "no +jobs=FILE");
@@ -55,36 +50,27 @@ module ut_model_tb;
 
     done = 0;
     while (!$feof(file)) begin
-      count = $fscanf(file, "%f %f %d %d %d\n", temperature, supply, setting, mode_setting, follows);
-      if (count != 5) begin
+      count = $fscanf(file, "%f %d\n", temperature, setting);
+      if (count != 2) begin
         if ($feof(file)) break;
         $fatal(1, "garbled line %0d of %s", done + 1, jobs);
       end
-      if (follows && (!en || temperature != model.temperature_c || supply != model.vdd_v))
-        $fatal(1, "line %0d of %s follows no conversion at the same temperature and supply", done + 1, jobs);
-      if (!follows && en) begin
-        @(negedge clk);
-        #200 en = 1'b0;
-        repeat (2) @(posedge clk);
-      end
-      osr  = setting[2:0];
-      mode = mode_setting[0];
-      if (!follows) begin
-        model.temperature_c = temperature;
-        model.vdd_v = supply;
-        @(negedge clk);
-        #200 en = 1'b1;
-      end
+      model.temperature_c = temperature;
+      osr = setting[2:0];
+      @(negedge clk);
+      #200 en = 1'b1;
       fork
         @(posedge valid);
         begin
           #(1000 * (4096 + 16));
-          $fatal(1, "no result at %0.2f C, %0.3f V, osr %0d, mode %0d", temperature, supply, setting, mode_setting);
+          $fatal(1, "no result at %0.2f C, osr %0d", temperature, setting);
         end
       join_any
       disable fork;
-      #10 $display("conversion %0.3f %0.4f %0d %0d %0d %0d %0d", temperature, supply, setting, mode_setting, code,
-                   frac, ones);
+      #10 $display("conversion %0.3f %0d %0d %0d %0d", temperature, setting, code, frac, ones);
+      @(negedge clk);
+      #200 en = 1'b0;
+      repeat (2) @(posedge clk);
       done++;
     end
     $fclose(file);

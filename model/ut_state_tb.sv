@@ -2,37 +2,31 @@
 // The model's own comparator is overridden by the bits, so its states can be set against those of
 // another run (the transistors') cycle by cycle, without a decision near the threshold making the
 // two runs part. Each line of the bit file holds one bit; the model runs from reset at the
-// temperature, supply and mode given, and after each falling clk edge the state is printed as
-// vo - vg, the amplifier's output against its input, which is state * (1 + 1/A).
+// temperature given, and after each falling clk edge the state is printed as vo - vg, the
+// amplifier's output against its input, which is state * (1 + 1/A).
 `timescale 1ns/1ps
 
 module ut_state_tb;
 
   logic clk = 1'b0;
   logic rst = 1'b1;
-  logic mode;
 
   ut_modulator model (
-      .clk (clk),
-      .rst (rst),
-      .mode(mode),
-      .bs  ()
+      .clk(clk),
+      .rst(rst),
+      .bs ()
   );
 
   always #500 clk = ~clk;
 
   string  bits;
-  integer file, count, bit_value, mode_setting, done;
-  real    temperature, supply, kelvin;
+  integer file, count, bit_value, done;
+  real    temperature, kelvin;
 
   initial begin
     if (!$value$plusargs("bits=%s", bits)) $fatal(1, "no +bits=FILE");
     if (!$value$plusargs("temp=%f", temperature)) $fatal(1, "no +temp=CELSIUS");
-    if (!$value$plusargs("vdd=%f", supply)) $fatal(1, "no +vdd=VOLTS");
-    if (!$value$plusargs("mode=%d", mode_setting)) $fatal(1, "no +mode=0|1");
     model.temperature_c = temperature;
-    model.vdd_v = supply;
-    mode = mode_setting[0];
     kelvin = temperature + model.ZERO_CELSIUS;
     file = $fopen(bits, "r");
     if (file == 0) $fatal(1, "cannot open %s", bits);

@@ -6,11 +6,9 @@ module ut_ctrl (
     input  logic       rst_n,
     input  logic       en,
     input  logic [2:0] osr,
-    input  logic       mode,
     input  logic       bs,
     output logic       pd,
     output logic       rst,
-    output logic       mode_held,
     output logic [9:0] code,
     output logic [1:0] frac,
     output logic       valid,
@@ -47,20 +45,18 @@ module ut_ctrl (
 
   assign busy = sync[1];
 
-  // CONVERSION SETTINGS
+  // CONVERSION LENGTH
 
-  // osr and mode are loaded on every falling edge while rst is high, and
-  // held while the conversion runs, so a conversion never changes length or
-  // input. The last falling edge before rst is released sets both.
-  // mode_held goes straight to the sampler, and it only moves while rst
-  // holds the integrator in reset.
+  // osr is loaded on every falling edge while rst is high, and held while
+  // the conversion runs, so a conversion never changes length. The last
+  // falling edge before rst is released sets N.
   logic [ 2:0] setting;
   logic [ 2:0] shift;  // log2(N / 128)
   logic [12:0] step;  // 4096 / N
 
   always_ff @(negedge gclk or posedge pd)
-    if (pd) {mode_held, setting} <= '0;
-    else if (rst) {mode_held, setting} <= {mode, osr};
+    if (pd) setting <= '0;
+    else if (rst) setting <= osr;
 
   assign shift = (setting > 3'd5) ? 3'd5 : setting;
   assign step  = 13'd32 >> shift;

@@ -9,24 +9,22 @@ module ut_logic_tb;
   logic       rst_n;  // unknown until the reset test drives it
   logic       en;
   logic [2:0] osr;
-  logic       mode;
   logic       bs;
-  logic       pd, rst, mode_held, valid, busy;
+  logic       pd, rst, valid, busy;
   logic [9:0] code;
   logic [1:0] frac;
 
   ut_ctrl dut (.*);
 
   ut_modulator modulator (
-      .clk (clk),
-      .rst (rst),
-      .mode(mode_held),
-      .bs  (bs)
+      .clk(clk),
+      .rst(rst),
+      .bs (bs)
   );
 
   // Icarus misreads $isunknown of a concatenation, so the outputs are
   // gathered on one vector first.
-  wire [16:0] outputs = {pd, rst, mode_held, code, frac, valid, busy};
+  wire [15:0] outputs = {pd, rst, code, frac, valid, busy};
 
   always #500 clk = ~clk;  // 1 MHz, rising at 500 ns
 
@@ -59,9 +57,8 @@ module ut_logic_tb;
   endfunction
 
   function automatic string output_name(input int index);
-    if (index == 16) return "pd";
-    if (index == 15) return "rst";
-    if (index == 14) return "mode_held";
+    if (index == 15) return "pd";
+    if (index == 14) return "rst";
     if (index >= 4) return $sformatf("code[%0d]", index - 4);
     if (index >= 2) return $sformatf("frac[%0d]", index - 2);
     if (index == 1) return "valid";
@@ -74,9 +71,8 @@ module ut_logic_tb;
   // the ones among them, from the ports alone, and checks valid, rst, busy,
   // code and frac against them on every rising edge. The length is that of
   // the setting held at the conversion's start: osr at the last falling edge
-  // with rst high, as the datasheet states. mode_held is checked the same way.
+  // with rst high, as the datasheet states.
   logic [2:0] held = 3'd0;
-  logic       held_mode = 1'b0;
   integer counted = 0;
   integer ones_seen = 0;
   integer conversions = 0;
@@ -90,7 +86,6 @@ module ut_logic_tb;
       counted   = 0;
       ones_seen = 0;
       held      = osr;
-      held_mode = mode;
     end else begin
       counted++;
       ones_seen += bs;
@@ -110,8 +105,6 @@ module ut_logic_tb;
     if (checking) begin
       check(!$isunknown(outputs), "no unknown output");
       check(counted <= length_of(held), "no more than N packets counted");
-      if (pd) check(mode_held === 1'b0, "mode_held low in sleep");
-      else if (!rst) check(mode_held === held_mode, "mode_held from the last falling edge with rst high");
       if (counted > 0) check(busy === 1'b1 && !pd, "busy while converting");
       if (ended) check(rst === 1'b0 || pd, "rst high for one cycle between conversions");
       ended = 0;
@@ -174,42 +167,12 @@ module ut_logic_tb;
     #200 en = 1'b0;
     #SETTLE check(pd === 1'b1 && valid === 1'b0 && busy === 1'b0 && rst === 1'b1,
              "pd, valid, busy and rst at once when en falls");
-    check(mode_held === 1'b0, "mode_held cleared at once when en falls");
   endtask
 
   task automatic convert(input logic [2:0] setting);
     osr = setting;
     wake();
     wait_conversion(length_of(setting) + 4);
-  endtask
-
-  // Follows a conversion to its end and checks mode_held after every clk edge.
-  task automatic follow_mode(input logic expected, input integer limit, input string what);
-    integer start;
-    start = conversions;
-    repeat (2 * limit) begin
-      @(clk);
-      #SETTLE check(mode_held === expected, $sformatf("mode_held %b through the conversion: %s", expected, what));
-      #1 if (conversions != start) return;
-    end
-    check(0, $sformatf("conversion ends in time: %s", what));
-  endtask
-
-  // Wakes with mode at first and moves it to last in the cycle of the last
-  // falling edge before rst is released: ahead of that edge, or just after
-  // it if late is set.
-  task automatic wake_moving(input logic first, input logic last, input bit late);
-    mode = first;
-    @(negedge clk);
-    #200 fork
-      rise();
-      begin
-        repeat (4) @(posedge clk);
-        #SETTLE check(mode_held === first, "mode_held loaded while rst is high");
-        if (late) @(negedge clk);
-        #SETTLE mode = last;
-      end
-    join
   endtask
 
   // The model is set only while ut_ctrl sleeps, when rst holds its state at zero.
@@ -220,7 +183,7 @@ module ut_logic_tb;
   // RESET TEST
 
   // Every output bit that is unknown at one of the stages counts once.
-  bit [16:0] unknown_seen = '0;
+  bit [15:0] unknown_seen = '0;
 
   task automatic count_unknowns(input string stage);
     for (int i = 0; i < $bits(outputs); i++)
@@ -239,7 +202,6 @@ module ut_logic_tb;
   real         threshold;
   real         temperatures[3] = '{0.0, 35.0, 70.0};
   bit          frac_seen;
-  logic        modes[6] = '{1'b0, 1'b1, 1'b0, 1'b1, 1'b1, 1'b0};
 
   always @(posedge dut.gclk) gclk_edges++;
 
@@ -247,28 +209,23 @@ module ut_logic_tb;
     // Reset: inputs from unknown to their reset values, clock gated off
     gclk_edges = 0;
     #10 rst_n = 1'b0;
-    en   = 1'b0;
-    osr  = 3'd0;
-    mode = 1'b0;
+    en  = 1'b0;
+    osr = 3'd0;
     repeat (3) @(posedge clk);
     #SETTLE count_unknowns("in reset");
     check(pd && rst && !valid && !busy && code == 0 && frac == 0, "reset values");
-    check(mode_held === 1'b0, "mode_held low in reset");
 
     // Settings and en move while rst_n is still low
     @(negedge clk);
     #200 osr = 3'd5;
-    mode = 1'b1;
-    en   = 1'b1;
+    en = 1'b1;
     #SETTLE check(pd === 1'b1, "pd held by rst_n");
     repeat (3) @(posedge clk);
     #SETTLE count_unknowns("with en high in reset");
     check(pd && rst && !valid && !busy && code == 0 && frac == 0, "reset values with en high");
-    check(mode_held === 1'b0, "mode_held low in reset with en and mode high");
     @(negedge clk);
     #200 en = 1'b0;
-    osr  = 3'd0;
-    mode = 1'b0;
+    osr = 3'd0;
 
     // Release, asleep
     repeat (2) @(posedge clk);
@@ -421,83 +378,6 @@ module ut_logic_tb;
     wait_conversion(132);
     check(last_length == 128, $sformatf("the following conversion read osr 0 (%0d)", last_length));
     sleep();
-
-    // Temperature and supply conversions in turn, from sleep and back to back.
-    // Back to back, mode moves in the reset cycle ahead of its loading edge.
-    osr = 3'd0;
-    foreach (modes[i]) begin
-      mode = modes[i];
-      wake();
-      follow_mode(modes[i], 132, $sformatf("conversion %0d from sleep", i));
-      sleep();
-    end
-    mode = 1'b0;
-    wake();
-    follow_mode(1'b0, 132, "first back to back");
-    foreach (modes[i]) begin
-      mode = modes[i];
-      follow_mode(modes[i], 132, $sformatf("conversion %0d back to back", i));
-    end
-    sleep();
-
-    // mode moves while rst is high after a wake, before and after the last
-    // loading edge
-    wake_moving(1'b1, 1'b0, 0);
-    follow_mode(1'b0, 132, "mode moved before the last loading edge");
-    sleep();
-    wake_moving(1'b0, 1'b1, 0);
-    follow_mode(1'b1, 132, "mode moved before the last loading edge");
-    sleep();
-    wake_moving(1'b1, 1'b0, 1);
-    follow_mode(1'b1, 132, "mode moved just after the last loading edge");
-    sleep();
-    wake_moving(1'b0, 1'b1, 1);
-    follow_mode(1'b0, 132, "mode moved just after the last loading edge");
-    sleep();
-
-    // mode moves inside a 256-cycle conversion, then just after the loading
-    // edge between it and the next
-    mode = 1'b1;
-    osr  = 3'd1;
-    wake();
-    fork
-      follow_mode(1'b1, 260, "mode moved inside");
-      begin
-        @(negedge clk);
-        #SETTLE mode = 1'b0;
-        repeat (40) @(posedge clk);
-        #200 mode = 1'b1;
-        repeat (60) @(posedge clk);
-        #300 mode = 1'b0;
-        repeat (80) @(negedge clk);
-        #100 mode = 1'b1;
-        repeat (40) @(posedge clk);
-        #SETTLE mode = 1'b0;
-      end
-    join
-    check(last_length == 256, $sformatf("256 cycles with mode moving inside (%0d)", last_length));
-    check(rst === 1'b1, "rst high in the cycle after valid");
-    mode = 1'b1;
-    @(negedge clk);
-    #SETTLE mode = 1'b0;
-    follow_mode(1'b1, 260, "mode moved just after the loading edge");
-    follow_mode(1'b0, 260, "the following conversion reads the new mode");
-    sleep();
-
-    // Wake straight into supply mode: mode_held stays low in sleep, and is
-    // high before the first packet
-    osr  = 3'd0;
-    mode = 1'b1;
-    repeat (3) begin
-      @(posedge clk);
-      #SETTLE check(mode_held === 1'b0, "mode_held low in sleep with mode high");
-    end
-    wake();
-    check(rst === 1'b0 && mode_held === 1'b1, "mode_held high before the first packet");
-    follow_mode(1'b1, 132, "wake into supply mode");
-    follow_mode(1'b1, 132, "back to back in supply mode");
-    sleep();
-    mode = 1'b0;
 
     // rst_n clears the result
     check({code, frac} !== 12'd0, "result non-zero before rst_n");

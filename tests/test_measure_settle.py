@@ -240,27 +240,9 @@ def test_command_line(write_raw, run_script, tmp_path):
     write_raw("settle.raw", columns)
     result = run_script("measure_settle.py", signoff_dir=tmp_path)
     assert result.returncode == 0, result.stderr
-    assert list(result.figures) == ["settle_ns", "steps", "step_up_mv", "step_down_mv", "step_up_mean_mv",
-                                    "step_down_mean_mv", "clk_cclk_ns", "cclk_oe_ns", "oe_az_ns"]
+    assert list(result.figures) == ["settle_ns", "steps", "step_up_mv", "step_down_mv",
+                                    "clk_cclk_ns", "cclk_oe_ns", "oe_az_ns"]
     assert result.figures["settle_ns"] == pytest.approx(_worst(windows) * 1e9, rel=1e-3)
-
-
-def test_supply_run(write_raw, run_script, tmp_path):
-    columns, windows = _waveforms(TAUS, PACKETS)
-    time = columns["time"]
-    columns.update({"v(vbe1)": np.full_like(time, 0.65), "v(vbe8)": np.full_like(time, 0.596),
-                    "v(vdd)": np.full_like(time, 1.8)})
-    write_raw("settle_supply.raw", columns)
-    result = run_script("measure_settle.py", "--supply", signoff_dir=tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert list(result.figures)[-2:] == ["vref_mv", "supply_ratio_err"]
-
-    # VREF = VBE + 10 dVBE, and the mean steps against VDD / VREF
-    steps = [window.packet for window in windows[MEASURED]]
-    up = np.mean([step for step in steps if step > 0])
-    down = np.mean([step for step in steps if step < 0])
-    assert result.figures["vref_mv"] == pytest.approx(1190.0, rel=1e-9)
-    assert result.figures["supply_ratio_err"] == pytest.approx(abs((-down / up) / (1.8 / 1.19) - 1), rel=1e-4)
 
 
 def test_truncated_file_fails(run_script, tmp_path):

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
-"""Datasheet curves from model_error and convert run folders: error against temperature, the
-reading's shift across the supply range and the supply reading's error. Prints the figures that the
-datasheet quotes.
+"""Datasheet curves from model_error and convert run folders: error against temperature, and the
+reading's shift across the supply range. Prints the figures that the datasheet quotes.
 
     python3 tools/datasheet_plots.py --errors 'build/datasheet/errors/spec/model_error/*' \
         --supply build/datasheet/supply/spec/model_error --convert build/datasheet/convert/spec/convert --doc doc
@@ -20,7 +19,6 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
-import fit  # noqa: E402
 import transfer  # noqa: E402
 
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -111,36 +109,6 @@ def plot_shift(shifts, checks, path):
     figure.savefig(path, dpi=90)
 
 
-def supply_error_curves(folders):
-    """{folder: (corner, [(vdd, temperature, trimmed error in mV)])} from each die's supply sweep, read
-    with the nominal constants and the die's own one-point trim, as model_error reads it."""
-    constants = fit.read_args(transfer.ROOT / "model/nominal.args")
-    curves = {}
-    for folder in folders:
-        sweep, scale, _ = transfer.supply_readings(conversions(Path(folder) / "supply.log"), constants)
-        curves[folder] = (corner_of(folder), [(vdd, celsius, (reading * scale - vdd) * 1e3)
-                                              for vdd, celsius, reading in sweep])
-    return curves
-
-
-def plot_supply_errors(curves, path):
-    figure, axis = plt.subplots(figsize=(4.6, 3.2))
-    for corner, points in curves.values():
-        for celsius in sorted({point[1] for point in points}):
-            chosen = sorted((vdd, error) for vdd, temperature, error in points if temperature == celsius)
-            axis.plot(*zip(*chosen), color=COLOURS[corner], linewidth=0.5, alpha=0.35)
-    for corner, colour in COLOURS.items():
-        axis.plot([], [], color=colour, label=corner)
-    axis.axhline(20, color="black", linestyle="--", linewidth=0.8)
-    axis.axhline(-20, color="black", linestyle="--", linewidth=0.8)
-    axis.set_xlabel("vdd (V)")
-    axis.set_ylabel("reading error (mV), 4096 cycles")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-
-
 def convert_code(folder):
     text = (Path(folder) / "run.log").read_text() if (Path(folder) / "run.log").exists() else ""
     text += "".join(path.read_text() for path in Path(folder).glob("*.log") if path.name != "run.log")
@@ -202,16 +170,6 @@ def main():
                 checks[vdd] = (code - codes["1.8"]) / 1024 / slope
                 print(f"transistor shift at {vdd} V, 27 C: {checks[vdd]:+.2f} C")
     plot_shift(shifts, checks, Path(args.doc) / "supply_shift.png")
-
-    supply_curves = supply_error_curves(sorted(glob.glob(args.errors)))
-    plot_supply_errors(supply_curves, Path(args.doc) / "supply_error.png")
-    print()
-    print("| corner | samples | supply reading error after the one-point trim, worst (mV) |")
-    print("|---|---|---|")
-    for corner in COLOURS:
-        chosen = [points for name, points in supply_curves.values() if name == corner]
-        if chosen:
-            print(f"| {corner} | {len(chosen)} | {max(abs(point[2]) for points in chosen for point in points):.1f} |")
     return 0
 
 

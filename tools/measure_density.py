@@ -80,7 +80,7 @@ def residue_range(raw, cycles, out, ref):
 # VBE and dVBE of the converting front end itself, sampled lead seconds before each counted falling
 # clk edge. That is the end of phi1, where both emitters have recovered from every plate kick and
 # carry their DC values, so mu is taken from the same die and the same draw as the ones count.
-def phi1_ends(raw, cycles, lead=20e-9):
+def front_end_vbe(raw, cycles, vbe1="vbe1", vbe8="vbe8", lead=20e-9):
     time = raw.time
     clk, rst = raw.signal("clk"), raw.signal("rst")
     half = clk.max() / 2
@@ -92,37 +92,18 @@ def phi1_ends(raw, cycles, lead=20e-9):
     if edges.size < cycles:
         raise MeasurementError(
             f"only {edges.size} falling clk edges follow the rst release, {cycles} needed")
-    return edges - lead
-
-
-def front_end_vbe(raw, cycles, vbe1="vbe1", vbe8="vbe8", lead=20e-9):
-    instants = phi1_ends(raw, cycles, lead)
-    vbe = float(np.mean(np.interp(instants, raw.time, raw.signal(vbe1))))
-    dvbe = vbe - float(np.mean(np.interp(instants, raw.time, raw.signal(vbe8))))
+    instants = edges - lead
+    vbe = float(np.mean(np.interp(instants, time, raw.signal(vbe1))))
+    dvbe = vbe - float(np.mean(np.interp(instants, time, raw.signal(vbe8))))
     if vbe <= 0 or dvbe <= 0:
         raise MeasurementError(f"front end not biased (VBE {vbe:.4g} V, dVBE {dvbe:.4g} V)")
     return vbe, dvbe
 
 
-# Supply mode: bs = 1 moves Cs from vss to vdd and bs = 0 the reference VBE + alpha dVBE the other
-# way, so the ones balance the reference against the supply sampled at the same instants.
-def supply_at(raw, cycles, node, lead=20e-9):
-    instants = phi1_ends(raw, cycles, lead)
-    supply = float(np.mean(np.interp(instants, raw.time, raw.signal(node))))
-    if supply <= 0:
-        raise MeasurementError(f"{node} reads {supply:.4g} V")
-    return supply
-
-
 def measure(tran, cycles=128, alpha=10.0, vbe1="vbe1", vbe8="vbe8", residue=None, lead=20e-9,
-            code=None, supply=None):
+            code=None):
     vbe, dvbe = front_end_vbe(tran, cycles, vbe1, vbe8, lead)
-    reference = vbe + alpha * dvbe
-    if supply is None:
-        mu = alpha * dvbe / reference
-    else:
-        supply_v = supply_at(tran, cycles, supply, lead)
-        mu = reference / (supply_v + reference)
+    mu = alpha * dvbe / (vbe + alpha * dvbe)
     if code is None:
         ones = count_ones(tran, cycles)
         density = ones / cycles
@@ -138,8 +119,6 @@ def measure(tran, cycles=128, alpha=10.0, vbe1="vbe1", vbe8="vbe8", residue=None
         ("mu", mu),
         ("density_err", abs(density - mu)),
     ]
-    if supply is not None:
-        figures += [("vref_mv", reference * 1e3), ("supply_v", supply_v)]
     if residue is not None:
         top, bottom = residue_range(tran, cycles, *residue)
         figures += [("residue_top_mv", top), ("residue_bottom_mv", bottom)]
@@ -160,8 +139,6 @@ def main(argv=None):
                         help="emitters sampled this long before each falling clk edge (default 20)")
     parser.add_argument("--residue", nargs=2, metavar=("OUT", "REF"),
                         help="also print the range of OUT - REF at the rising clk edges, in mV")
-    parser.add_argument("--supply", metavar="NODE",
-                        help="supply mode: mu = VREF / (v(NODE) + VREF), VREF = VBE + alpha dVBE")
     parser.add_argument("--code", nargs=10, metavar="BIT",
                         help="judge the 10-bit counter code (LSB first) read at valid, in place of "
                              "the ones counted on bs")
@@ -174,7 +151,7 @@ def main(argv=None):
     try:
         tran_path = args.tran or rawfile.run_folder_file("density.raw")
         figures = measure(rawfile.read(tran_path), args.cycles, args.alpha, args.vbe1, args.vbe8,
-                          args.residue, args.lead_ns * 1e-9, args.code, args.supply)
+                          args.residue, args.lead_ns * 1e-9, args.code)
     except (rawfile.RawFileError, MeasurementError) as error:
         print(f"measure_density: {error}", file=sys.stderr)
         return 1

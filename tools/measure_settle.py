@@ -91,52 +91,24 @@ def measure(raw, start=2e-6, tolerance=1e-3):
         ("steps", len(steps)),
         ("step_up_mv", max(steps) * 1e3),
         ("step_down_mv", min(steps) * 1e3),
-        ("step_up_mean_mv", float(np.mean([step for step in steps if step > 0])) * 1e3),
-        ("step_down_mean_mv", float(np.mean([step for step in steps if step < 0])) * 1e3),
         ("clk_cclk_ns", delays[:, 0].min() * 1e9),
         ("cclk_oe_ns", delays[:, 1].min() * 1e9),
         ("oe_az_ns", delays[:, 2].min() * 1e9),
     ]
 
 
-# Supply mode: bs = 1 takes the state down by the supply VDD and bs = 0 up by VREF = VBE + alpha dVBE
-# on the same capacitors, so the mean steps stand as VDD to VREF whatever the integrator's gain. A
-# ratio error e moves the ones-density by mu (1 - mu) e, and the 0.012 of supply_density by about 5 %.
-def packet_ratio_error(raw, up_mv, down_mv, alpha=10.0, start=2e-6, lead=20e-9):
-    time = raw.time
-    clk = raw.signal("clk")
-    falls = rawfile.crossings(time, clk, clk.max() / 2, rising=False)
-    instants = falls[falls > start] - lead
-    if instants.size == 0:
-        raise MeasurementError(f"no falling clk edge after {start * 1e6:.4g} us")
-    vbe = float(np.mean(np.interp(instants, time, raw.signal("vbe1"))))
-    dvbe = vbe - float(np.mean(np.interp(instants, time, raw.signal("vbe8"))))
-    supply = float(np.mean(np.interp(instants, time, raw.signal("vdd"))))
-    reference = vbe + alpha * dvbe
-    return abs((-down_mv / up_mv) / (supply / reference) - 1), reference
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(
         allow_abbrev=False,
         description="Integrator settling in phi2 and the switch order at the clk rising edge.")
-    parser.add_argument("raw", nargs="?",
-                        help="transient raw file (default $SIGNOFF_DIR/settle.raw, or settle_supply.raw)")
-    parser.add_argument("--supply", action="store_true",
-                        help="the run is in supply mode: also print VREF and the packets' ratio error")
+    parser.add_argument("raw", nargs="?", help="transient raw file (default $SIGNOFF_DIR/settle.raw)")
     parser.add_argument("--start-us", type=float, default=2.0,
                         help="skip windows and cycles that begin earlier (default 2)")
     args = parser.parse_args(argv)
 
     try:
-        path = args.raw or rawfile.run_folder_file("settle_supply.raw" if args.supply else "settle.raw")
-        raw = rawfile.read(path)
-        figures = measure(raw, args.start_us * 1e-6)
-        if args.supply:
-            steps = dict(figures)
-            error, reference = packet_ratio_error(raw, steps["step_up_mean_mv"], steps["step_down_mean_mv"],
-                                                  start=args.start_us * 1e-6)
-            figures += [("vref_mv", reference * 1e3), ("supply_ratio_err", error)]
+        path = args.raw or rawfile.run_folder_file("settle.raw")
+        figures = measure(rawfile.read(path), args.start_us * 1e-6)
     except (rawfile.RawFileError, MeasurementError) as error:
         print(f"measure_settle: {error}", file=sys.stderr)
         return 1

@@ -14,14 +14,13 @@ vbs bs 0 pulse(0 {vdd} 0.6u 1n 1n 3u 8u)
 
 * DUT
 
-xctrl vdd 0 clk rst_n en 0 0 0 0 bs pd rst mode_held
+xctrl vdd 0 clk rst_n en 0 0 0 bs pd rst
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 frac0 frac1 valid busy ut_ctrl_cosim
 
 * LOADS
 
 cpd pd 0 10f
 crst rst 0 10f
-cmode_held mode_held 0 10f
 cvalid valid 0 5f
 cbusy busy 0 5f
 

@@ -1,37 +1,0 @@
-one wake, a temperature conversion then a supply conversion of 128 cycles, logic in d_cosim
-.option noopiter
-.option klu
-.include ip/ulutherm_afe.sp
-.include benches/ut_ctrl_cosim.sp
-
-* SUPPLIES
-vdd vdd 0 {vdd}
-
-* CONTROLS
-* en stays high, so ut_ctrl starts the second conversion by itself after the first. mode rises in
-* the middle of the first and is loaded in the reset between the two.
-* The clock comes straight from a source with 0.2 ns edges, as from a clock tree's last buffer. Two
-* kit inverters here cost 5 % more time points and moved no state by more than 3 uV (design notes).
-vclk clk 0 pulse(0 {vdd} 0.5u 0.2n 0.2n 0.5u 1u)
-ven en0 0 pwl(0 0 2.505u 0 2.5052u {vdd})
-ren en0 en 1k
-vrstn rstn 0 {vdd}
-vmode mode 0 pwl(0 0 60.005u 0 60.0052u {vdd})
-
-xctrl vdd 0 clk rstn en 0 0 0 mode bs pd rst mode_held c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 f0 f1 valid
-+ busy ut_ctrl_cosim
-xafe vdd 0 clk pd rst bs mode_held vo vm ulutherm_afe
-cw_rst rst 0 15f
-cw_mode mode_held 0 15f
-
-* SAVED VECTORS
-.save v(clk) v(rst) v(valid) v(mode_held) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9)
-+ v(xafe.vbe1) v(xafe.vbe8) v(vdd)
-
-.control
-tran 100n 272u
-write modes.raw v(clk) v(rst) v(valid) v(mode_held) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7)
-+ v(c8) v(c9) v(xafe.vbe1) v(xafe.vbe8) v(vdd)
-rusage
-.endc
-.end

@@ -11,11 +11,6 @@ The integrator amplifier is a cascoded CMOS inverter that biases itself through 
 with offset-compensated switching. It needs no bias reference and no start-up loop, so the
 modulator is ready well within a microsecond of en.
 
-With the input mode high the same modulator reads its own supply: one unit Cs moves VDD against a
-reference packet of VBE + alpha·dVBE, on Cint and 13 more units, so mu_s = VREF/(VDD + VREF). A
-reading at 4096 cycles, corrected with the front end's law and the temperature read in the same
-wake and trimmed at one point, is the supply within the supply_error row below.
-
 The circuit is hand-written SPICE on the kit's devices, and the integrator core is drawn in Magic
 from the kit's device generators. The control logic is synthesisable SystemVerilog, mapped to
 sky130_fd_sc_hd by Yosys.
@@ -36,7 +31,7 @@ sky130_fd_sc_hd by Yosys.
       │            └───────────────┘──────────►┌───────────────┐ bs   │   │
       │                                        │ ut_comparator │──────┴───┤
       │                                        └───────────────┘          ▼
- en, rst_n, osr[2:0], mode ───────────────────────────────────────► ┌─────────┐
+ en, rst_n, osr[2:0] ─────────────────────────────────────────────► ┌─────────┐
  code, frac, valid, busy ◄───────────────────────────────────────── │ ut_ctrl │ pd, rst
                                                                     └─────────┘
 ```
@@ -102,17 +97,17 @@ there after bottom-plate sampling ("Crossed corners", in doc/).
 | File | Contents |
 |---|---|
 | ip/ut_frontend.sp | pnp_05v5 pair of one and eight instances, each fed by one 520 kohm strip of res_xhigh_po |
-| ip/ut_sampler.sp | hand-written gates at L = 0.18 um: a four-phase ring for bottom-plate sampling with a ramp-timed comparator window, the comparator's clock pulse, static bs and reset latches, LVT bottom-plate switches at L = 0.35 um, Cdv (10 units), Cv and Cs (1 unit each) of cap_mim_m3_1, and Cint_s (13 units) with its switch for supply mode; the mode reaches only static series gates |
+| ip/ut_sampler.sp | hand-written gates at L = 0.18 um: a four-phase ring for bottom-plate sampling with a ramp-timed comparator window, the comparator's clock pulse, static bs and reset latches, LVT bottom-plate switches at L = 0.35 um, Cdv (10 units) and Cv (1 unit) of cap_mim_m3_1 |
 | ip/ut_integrator.sp | self-biased cascoded inverter in LVT devices, 1/8 replica for vm, cascode bias, Cint of 11 units, S_az and S_o |
 | layout/ut_integrator.tcl | the integrator core drawn from the kit's device generators (`make layout`, doc/ut_integrator_layout.png) |
 | ip/ut_comparator.sp | StrongARM with an NMOS pair, isolating inverters and a NOR latch |
 | ip/ut_pwrsw.sp | pfet_01v8_hvt headers to the two switched rails, with NMOS clamps |
 | ip/ulutherm_afe.sp | the five blocks wired, and ut_routes: the estimated loads of the routes between them, with the switch drives' coupling to vg, which the hand-wired decks share |
 | ip/ulutherm.sp | the analog front end and the synthesised ut_ctrl as kit cells |
-| rtl/ut_ctrl.sv | pd gate, kit clock gate, reset synchroniser, sequencer, osr and mode held through each conversion, cycle and ones counters |
-| model/ut_modulator.sv | real-number model of the modulator: VBE and dVBE against temperature and supply, the packets of both modes, the integrator's loss of state (finite gain and kappa), the comparator's threshold |
-| model/fit.py, blocks.sp, gain.sp | the model's fit to one corner's and sample's block runs: the front end over 0 to 70 C at 1.62, 1.8 and 1.98 V, chains of packets in both modes at 0 and 70 C, the amplifier's gain |
-| model/model_error.py, agree.py | command benches: the trimmed and untrimmed temperature and supply errors, and the model against 128 cycles of the whole circuit on transistors in either mode, in counts and in mV of state |
+| rtl/ut_ctrl.sv | pd gate, kit clock gate, reset synchroniser, sequencer, osr held through each conversion, cycle and ones counters |
+| model/ut_modulator.sv | real-number model of the modulator: VBE(T), dVBE(T), both packets, the integrator's leak from its finite gain, the comparator's threshold |
+| model/fit.py, blocks.sp, gain.sp | the model's fit to one corner's and sample's block runs: the front end over 0 to 70 C, two chains of packets at 0 and 70 C, the amplifier's gain |
+| model/model_error.py, agree.py | command benches: the trimmed and untrimmed temperature error, and the model against 128 cycles of the whole circuit on transistors, in counts and in mV of state |
 | model/ut_state_tb.sv | the model's integrator states along a given bit sequence, for the agree bench |
 | tb/ut_logic_tb.sv | self-checking testbench and reset test of ut_ctrl around the model |
 | flow/ | ut_ctrl through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners with a 5 % derate (`make flow`) |
@@ -126,7 +121,6 @@ there after bottom-plate sampling ("Crossed corners", in doc/).
 | rst_n | in | asynchronous reset, active low |
 | en | in | wake and convert while high, sleep at once when low |
 | osr[2:0] | in | conversion length of 128, 256, 512, 1024, 2048 or 4096 cycles, read at the falling clk edges while rst is high and held through the conversion |
-| mode | in | 0 temperature, 1 supply; read and held as osr |
 | code[9:0] | out | ones count scaled to 1024 cycles, saturated at 1023 |
 | frac[1:0] | out | two more LSBs, valid at 2048 and 4096 cycles |
 | valid | out | one-cycle pulse when code is updated, cleared at once by en low |
@@ -156,16 +150,13 @@ around the real-number model of the modulator.
 `bash .ci/run` is what CI runs: it builds everything from source, runs `make test`, then
 `signoff run` on each configuration in signoff/ (ulutherm.toml for the whole IP, ut_integrator.toml
 for the drawn core alone), and prints signoff/pending. `make crossings` runs every transistor bench
-at the crossed corners outside CI; its results are in "Crossed corners" in doc/. `make modes` runs
-one wake that converts the temperature and then the supply on transistors, and `make
-supply-fault` plants the supply-path fault in a copy and runs it on the supply-mode density bench,
-both outside CI.
+at the crossed corners outside CI; its results are in "Crossed corners" in doc/.
 
 ## Documents
 
 The datasheet (doc/datasheet.md) is written for the team that integrates the IP: pins, timing,
-the electrical table, the trim procedure, the error at each conversion length, the supply shift,
-the supply readout and the noise estimate. `make datasheet` remakes its runs and its three plots
+the electrical table, the trim procedure, the error at each conversion length, the supply shift
+and the noise estimate. `make datasheet` remakes its runs and its two plots
 (tools/datasheet_plots.py). The design review table, the design notes (each design failure with
 its cause and fix), the integrator's sizing notes, the crossed-corner runs and the record of each
 attempt at a missed row or fault (doc/attempts/) are kept in doc/ too.

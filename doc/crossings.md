@@ -11,27 +11,6 @@ conversion at the three corners of benches/crossings.toml, outside CI:
 
 Slow and cold at the low supply is the sign-off corner ss_cold, so it is not repeated here.
 
-## Run of 2026-12-27, supply readout
-
-The sampler with the supply readout: Cs, Cint_s and their switches, and Cv on static mode gates
-(design notes, "Supply readout: the packets and where they go"). Run as `signoff sim
-benches/crossings.toml settle stab` with the three corners above, the shortest benches that hold
-the sampler in both modes. Extracted integrator core, other blocks on the schematic, reltol 1e-4,
-gear.
-
-| Row (limit) | ff_hot_lowvdd | ss_cold_passlow | ff_hot_passhigh | Met |
-|---|---|---|---|---|
-| settle_ns, temperature mode (max 400) | 124.2 | 157.1 | 136.5 | yes |
-| settle_ns, supply mode (max 400) | 115.6 | 150.1 | 128.1 | yes |
-| pm_deg, temperature mode, worse of bs = 0 and 1 (min 60) | 104.7 | 99.3 | 105.7 | yes |
-| pm_deg, supply mode, worse of bs = 0 and 1 (min 60) | 106.0 | 101.7 | 107.1 | yes |
-| supply-mode steps, reference / supply | +53.4 / -65.0 mV | +52.2 / -65.8 mV | +54.7 / -80.0 mV | |
-
-The settle bench read cclk to oe falling 93.1, 126.5 and 71.9 ns in both modes. The supply-mode
-ratio row (supply_packets) was added after this run, and the supply-mode packets have since moved
-to a bench of their own (settle_supply); neither that row nor supply_density was run at the
-crossings.
-
 ## Run of 2026-12-27, bottom-plate sampling
 
 The sampler with the bottom-plate ring, Cdv held on vbe1 for bs = 1, LVT plate switches and the

@@ -2,15 +2,14 @@
 
 Ulutherm converts die temperature to a 10-bit code on SKY130 (sky130A). It sleeps at about 31 nA
 with the clock running, wakes within half a microsecond of en, converts in 1029 cycles of a 1 MHz
-clock, and reads within ±1.6 C from 0 to 70 C after a two-point trim, on the model across
+clock, and reads within ±0.55 C from 0 to 70 C after a two-point trim, on the model across
 process and mismatch. The converter is a first-order incremental modulator that balances packets
 of alpha·Cu·dVBE against packets of Cu·VBE, so its ones-density is
 
     mu = alpha·dVBE / (VBE + alpha·dVBE),   alpha = 10,   dVBE = (kT/q)·ln 8
 
 and the code is mu scaled to 1024. Its integrator is a cascoded CMOS inverter that biases itself,
-so the IP has no bias reference and no start-up loop. With mode high the same modulator reads
-its own supply against VREF = VBE + alpha·dVBE (see Supply readout).
+so the IP has no bias reference and no start-up loop.
 
 ## Block diagram
 
@@ -28,10 +27,9 @@ its own supply against VREF = VBE + alpha·dVBE (see Supply readout).
       │            └───────────────┘──────────►┌───────────────┐ bs   │   │
       │                                        │ ut_comparator │──────┴───┤
       │                                        └───────────────┘          ▼
- en, rst_n, osr[2:0], mode ───────────────────────────────────────► ┌─────────┐
+ en, rst_n, osr[2:0] ─────────────────────────────────────────────► ┌─────────┐
  code, frac, valid, busy ◄───────────────────────────────────────── │ ut_ctrl │ pd, rst
                                                                     └─────────┘
-                                                          mode_held ─► ut_sampler
 ```
 
 ## Pins
@@ -43,7 +41,6 @@ its own supply against VREF = VBE + alpha·dVBE (see Supply readout).
 | rst_n | in | asynchronous reset, active low; hold it low until the supply is good |
 | en | in | wake and convert while high, sleep at once when low (asynchronous) |
 | osr[2:0] | in | conversion length: 0 to 5 select 128, 256, 512, 1024, 2048 and 4096 cycles; 6 and 7 act as 5; read while rst is high (see Sequence) |
-| mode | in | 0 converts the temperature, 1 the supply; read with osr while rst is high (see Sequence) |
 | code[9:0] | out | ones count scaled to 1024 cycles, saturated at 1023 |
 | frac[1:0] | out | two more LSBs, non-zero only at 2048 and 4096 cycles |
 | valid | out | one-cycle pulse when code and frac are updated, cleared at once by en low |
@@ -75,9 +72,6 @@ its own supply against VREF = VBE + alpha·dVBE (see Supply readout).
   conversion that follows, and ut_ctrl holds it in flops until that conversion ends. osr may change
   at any time; a change inside a conversion takes effect at the next one. Keep osr steady across
   the falling edge of the cycle in which valid is high if the next conversion must use it.
-- mode is read and held exactly as osr. A wake with mode high converts the supply first; raising
-  mode during a temperature conversion makes the next conversion of the same wake a supply one.
-  Sleep clears the held mode.
 
 ```
 clk     _|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_ ... _|‾|_|‾|_|‾|_
@@ -141,9 +135,9 @@ A reading is r = (4·code + frac)/4096. With r10 and r60 the trim readings,
 
     T = 10 C + 50 C · (r - r10) / (r60 - r10)
 
-turns any later reading, at any osr, into degrees. A nominal part reads r10 = 0.39990 and
-r60 = 0.46753 (the model fitted to tt at 1.8 V without mismatch, model/nominal.args), about
-0.00135 of full scale, or 1.39 codes at 1024 cycles, per kelvin. Used without trim, those two
+turns any later reading, at any osr, into degrees. A nominal part reads r10 = 0.40210 and
+r60 = 0.46851 (the model fitted to tt at 1.8 V without mismatch, model/nominal.args), about
+0.00133 of full scale, or 1.36 codes at 1024 cycles, per kelvin. Used without trim, those two
 numbers give the untrimmed error.
 
 The model's error at each corner, over its twelve fixed-seed samples and the corner without
@@ -152,17 +146,14 @@ the same bench and samples for temp_error):
 
 | Corner | Runs | After trim, worst | Nominal transfer, no trim, worst |
 |---|---|---|---|
-| tt | 13 | 1.42 C | 3.14 C |
-| ss_cold | 13 | 1.42 C | 2.86 C |
-| ff_hot | 13 | 1.59 C | 3.53 C |
+| tt | 13 | 0.49 C | 3.20 C |
+| ss_cold | 13 | 0.55 C | 3.79 C |
+| ff_hot | 13 | 0.52 C | 3.71 C |
 
 ![Error against temperature, every corner and sample](temperature_error.png)
 
-One code at 1024 cycles is 0.72 K, and the curves above are its sawtooth, taller below 15 C. The
-integrator loses about 1 % of its state in each packet (kappa, design notes), so the modulator
-holds near simple fractions of mu a little longer than an ideal one, and that, not quantisation,
-sets most of the error at 2048 and 4096 cycles. The model has had this loss since the runs of
-2026-12-27; before, it read 0.55 C worst on the same corners, which was optimistic.
+Quantisation sets the trimmed error: one code at 1024 cycles is 0.73 K, and the curves above
+are its sawtooth. Curvature and the packets' own errors stay below it.
 
 ## Error at each conversion length
 
@@ -171,16 +162,15 @@ every corner and sample, 0 to 70 C every 2.5 C, model:
 
 | osr | Cycles | Conversion time | Worst error after trim |
 |---|---|---|---|
-| 0 | 128 | 133 us | 4.66 C |
-| 1 | 256 | 261 us | 2.99 C |
-| 2 | 512 | 517 us | 1.92 C |
-| 3 | 1024 | 1029 us | 1.59 C |
-| 4 | 2048 | 2053 us | 1.31 C |
-| 5 | 4096 | 4101 us | 1.24 C |
+| 0 | 128 | 133 us | 4.11 C |
+| 1 | 256 | 261 us | 2.03 C |
+| 2 | 512 | 517 us | 1.00 C |
+| 3 | 1024 | 1029 us | 0.55 C |
+| 4 | 2048 | 2053 us | 0.38 C |
+| 5 | 4096 | 4101 us | 0.27 C |
 
 At 128 and 256 cycles quantisation alone exceeds 2.0 C, so the ±2.0 C limit is claimed at 1024
-cycles and longer, where it holds with about 0.4 C to spare. The shorter settings serve fast,
-coarse readings.
+cycles and longer. The shorter settings serve fast, coarse readings.
 
 ## Supply
 
@@ -190,69 +180,19 @@ fitted to tt block runs at each supply (`signoff sim` of the model_error bench a
 
 | vdd | Shift, model, 0 to 70 C | Transistors, code at 27 C (1024 cycles) |
 |---|---|---|
-| 1.62 V | -0.54 to 0 C | 433, or 0 C |
-| 1.8 V | 0 | 433 |
-| 1.98 V | 0 to +0.54 C | 434, or +0.72 C |
+| 1.62 V | -0.55 to -0.18 C | 434, or -0.74 C |
+| 1.8 V | 0 | 435 |
+| 1.98 V | +0.37 to +0.74 C | 436, or +0.74 C |
 
 One conversion of the whole circuit on transistors at each supply (`signoff sim` of the convert
-bench at tt and 27 C, 2026-12-27, with the supply readout in the sampler) moves by at most one
-code; one code at 1024 cycles is about 0.72 K, so those runs bound the shift rather than measure
-it. Bottom-plate sampling took the
+bench at tt and 27 C, 2026-12-27) moves by one code each way; one code at 1024 cycles is about
+0.74 K, so those runs bound the shift rather than measure it. Bottom-plate sampling took the
 model's shift at 10 C from -0.92/+0.74 C to -0.55/+0.55 C (design notes, "The plates left phi1
 before S_az opened"). Most of what is left is the front end's: VBE and dVBE rise with vdd because
 the branch currents are (vdd - VBE)/R. The model's shift moves in steps of the 4096-cycle reading,
 about 0.18 C. Trim at the supply the part runs from where that shift matters.
 
 ![Reading's shift across the supply range](supply_shift.png)
-
-## Supply readout
-
-With mode high, bs = 1 moves a supply packet Cu·VDD and bs = 0 a reference packet Cu·(VBE +
-alpha·dVBE) the other way, on Cint and 13 more units that join it in this mode. The ones-density
-is
-
-    mu_s = VREF / (VDD + VREF),   VREF = VBE + alpha·dVBE,   so   VDD = VREF·(1 - mu_s) / mu_s
-
-with VREF about 1.32 V at 27 C and 1.8 V. VREF follows the supply, because the front end's branch
-currents are (VDD - VBE)/R, and drifts 0.2 to 0.3 mV/K. A reading therefore takes three steps.
-
-1. In the same wake, convert the temperature (mode low, 1024 cycles) and then the supply (mode
-   high, 4096 cycles). Turn the temperature reading into degrees with the two-point trim.
-2. Solve VDD = VREF'·(1 - mu_s)/mu_s - e_supply + c by iteration, with VREF' = VBE(T, VDD) +
-   alpha·dVBE(T, VDD) + e_reference + c and c = e_cycle_tc·(T - 300.15 K). VBE(T, VDD), dVBE and the
-   constants are those of the model's nominal fit (model/nominal.args, with the front-end law in
-   model/ut_modulator.sv). model/transfer.py iterates twelve times and checks that the last step moved
-   less than a nanovolt.
-3. Multiply by the one-point trim factor 1.8 V / VDD_read, where VDD_read is the part's own reading
-   at 1.8 V and 27 C.
-
-The error after this trim, from 1.62 to 1.98 V every 20 mV and 0 to 70 C every 10 C, is the
-model's at each corner over its twelve fixed-seed samples and the corner without mismatch
-(`signoff sim` of the model_error bench, as `make datasheet` runs it, 2026-12-27; CI runs the same
-bench and samples for supply_error):
-
-| Corner | Runs | After the one-point trim, worst | Nominal constants, no trim, worst |
-|---|---|---|---|
-| tt | 13 | 5.0 mV | 16.1 mV |
-| ss_cold | 13 | 10.5 mV | 19.8 mV |
-| ff_hot | 13 | 11.3 mV | 37.2 mV |
-
-![Supply reading error after the one-point trim, every corner and sample](supply_error.png)
-
-The trim takes out each die's gain, and what is left is mostly the corner's VREF(T) and VREF(VDD)
-against the nominal law's. One count of mu_s is VREF/(mu_s²·N) of supply:
-
-| osr | Cycles | One count at 1.62 V | at 1.8 V | at 1.98 V |
-|---|---|---|---|---|
-| 0 | 128 | 51 mV | 58 mV | 64 mV |
-| 3 | 1024 | 6.4 mV | 7.2 mV | 8.0 mV |
-| 5 | 4096 | 1.6 mV | 1.8 mV | 2.0 mV |
-
-A supply reading at 4096 cycles with its temperature reading at 1024 cycles takes 5126 us and about
-188 nJ at tt, taking the 36.70 uW that CI measures in temperature mode (Cs switching the supply
-adds about 0.07 uW). On transistors, one wake at tt and 27 C converted the temperature and then
-the supply, 128 cycles each, with codes 432 and 432, a supply reading of 1.813 V at 1.8 V from the
-run's own VREF (`make modes`, 2026-12-27, schematic).
 
 ## Energy, wake-up and sleep
 

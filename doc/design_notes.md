@@ -421,17 +421,6 @@ analysis for the conversion (1575 s in the CI run of a191fa3), and the density d
 took 102637 time points over its 140 us, about 733 a cycle against 692 in the CI run of 81e6843.
 The whole of CI took 39 minutes 41 s and 211 CPU-minutes.
 
-A fourth attempt came with the supply readout, which adds devices to every cycle. The density
-deck's clock now comes straight from a source with 0.2 ns edges, as from a clock tree's last
-buffer, and the co-simulated logic's bridges drive pd, rst and mode_held through their route
-loads without kit buffers, since those pins move only in reset. On 40 us of the density deck at
-tt and 35 C (`signoff sim` of four copies side by side, 2026-12-27) the clock alone took the
-points from 751 to 711 a cycle, the bridges alone the time from 99.4 to 92.1 s, and both together
-to 87.0 s (-12.5 %), with the same 13 ones and states within 3 uV. Kept, in the density, supply
-density, conversion and both-modes decks. The wake, power and sleep-current decks keep their kit
-inverters and the logic as kit cells, because there the clock's and the logic's own currents are
-measured.
-
 ## The phase ring could hold itself in phi1 before the window ended
 
 - Seen: in the trial of chgtol 1e-13 with device bypass (previous entry), 128 cycles of the
@@ -823,76 +812,3 @@ of the packets.
   the DC sweep find the sampler in phi1 with both latches open and driven by rst and bs. The same
   sample then fitted with a residual of 0.014 mV and vbe1 of 805.52 mV at 0 C, the value of the
   sweep with the sampler in phi2. The fit of tt without mismatch did not move.
-
-## Supply readout: the packets and where they go
-
-The plan had a supply packet of half a unit (k = 1/2) and about 17 units of integrating
-capacitance. A half unit is not made of the same units as Cv, so its periphery sets the ratio: a
-3 % ratio error moves the ones-density by mu (1 - mu) x 3 %, about 0.007 of supply_density's
-0.012. Cs is therefore one whole unit beside Cv (k = 1), and the larger packet it makes (up to
-1.98 V) takes the state down, where the gain bench proves 105 mV against 90 mV upwards. bs = 1
-moves Cs from vss to vdd, and bs = 0 moves the reference VBE + alpha dVBE the other way, with Cv
-and Cdv both leaving vbe1. Then
-
-    mu_s = VREF / (VDD + VREF),   VDD = VREF (1 - mu_s) / mu_s.
-
-13 units of Cint_s join Cint's 11 in supply mode. The settle bench at tt (`signoff sim`,
-2026-12-27, schematic) reads mean steps of +53.1 mV (reference) and -72.9 mV (supply at 1.8 V),
-and supply_density at ss_cold and ff_hot, 0 and 70 C read residues of +34 to +54 mV and -66 to
--80 mV, with density_err at most 0.0039. One code at 4096 cycles is 1.6 to 2.0 mV of supply.
-
-The mode is held by ut_ctrl and moves only in reset, so the sampler uses it only on static series
-gates: Cv takes Cdv's sdv1 and sdv8 gates in supply mode, and a series gate on mode cuts off the
-gate of the other mode wherever it would close Cv onto the wrong node. No gate joins the phase
-chain, and Cv's switches keep the order of Cdv's. In temperature mode Cs sits on vss, a driven
-plate of one unit, which lowers the feedback factor from 0.482 to 0.462, and Cint_s floats from
-the zero charge of the last reset.
-
-## The mode muxes cost a third more time a cycle
-
-- Seen: the first cut selected Cv's and Cs's gates with AOI22 muxes, NANDs and a NOR for Cint_s's
-  gate, 165 MOSFETs in the sampler against 121. The density deck at tt and 35 C took 290 s against
-  222 s for the sampler of commit b9b4768 in the same batch (+31 %), at the same 750 points a
-  cycle.
-- Cause: device evaluation is most of a run's time, and the sampler holds two thirds of the
-  whole circuit's MOSFETs, so each MOSFET costs about 0.6 % of every whole-circuit run.
-- Fix: static series gates on mode in Cv's and Cs's switch paths, 137 MOSFETs. The same deck took
-  260 s against 240 s in a second batch (+8.5 %), at 749.6 points a cycle against 750.9.
-
-## The model's states parted from the transistors' by 6 mV at 70 C
-
-- Seen: with the supply readout in the sampler, the agree bench at tt and 70 C (`signoff sim`,
-  2026-12-27) read model_state 5.25 mV, past its 5 mV limit, and 3.02 and 3.71 mV at 0 and 35 C,
-  against 0.68, 1.64 and 2.09 mV in the CI run of 112c88c. Moving Cint_s's oe gate away from vo
-  gave 6.76 mV, and a mode gate on each side of it 6.24 mV. Taking the supply-mode devices out of
-  the sampler one group at a time read from 3.05 to 7.26 mV, and the fitted e2 moved from 8.7 to
-  14.8 mV with them, while the packets of a conversion did not move.
-- Cause: two things in the fit. Each temperature chain starts from a release, and the first
-  packet after it carries the release's own charge, which moved with devices that a conversion
-  never switches. And the packets lose about 1 % of the state they start from (0.0101 at 70 C,
-  0.0105 at 0 C), which the model's integrator did not have, so a fit of three packets of each
-  kind read that loss as offsets that depend on where the chain's states happened to lie. vo
-  couples onto vg while S_az is open, so when S_o joins vo to Cint a share of the state leaves
-  Cint.
-- Fix: the model's integrator has the share kappa, state' (1 + 1/(A beta)) = state (1 + 1/A -
-  kappa) + packet, fitted from each run's packets against the states they start from, with the
-  first packet after each release left out (kappa_s = kappa x 11/24 in supply mode, where Cint_s
-  adds its 13 units). On the same transistor runs model_state read 0.23 mV at 70 C for every
-  variant above, and 0.16 and 0.56 mV at 0 and 70 C on the first one, and e2 came down from
-  about 10 mV to under 1 mV.
-
-## The supply-path fault
-
-tests/faults/cv_not_swapped.patch leaves Cv with its temperature-mode switches in supply mode, a
-slip of adding the supply readout without giving Cv its new role. The supply packet then carries
-VDD + VBE and the reference packet alpha dVBE alone. On transistors (`signoff sim` of a patched
-copy, 2026-12-27, schematic) supply_density at tt and 35 C read 24 ones of 128 against mu_s =
-0.424, density_err 0.237 against 0.012, and supply_packets read 2.12, 2.64 and 1.54 at tt, ss_cold
-and ff_hot against 0.05.
-
-CI plants the fault against supply_packets, not supply_density. signoff gives each [[fault]] the
-cores divided by the number of faults (8 // 3 = 2 here) and reruns the fault's row at every point,
-so on supply_density the fault would run nine 128-cycle whole-circuit runs on two cores, five
-rounds of about 3.5 minutes after the spec phase, and CI would pass 45 minutes. On the settle
-bench it reruns three runs of one to two minutes. `make supply-fault` runs the patched copy on
-supply_density at one corner outside CI, and signoff/pending keeps the row open.
