@@ -1,5 +1,6 @@
 power-down supply current with the clock running
 .option noopiter
+.option klu
 .include ip/ulutherm.sp
 
 * SUPPLIES

@@ -1,5 +1,6 @@
 conversion power at 1 MHz with the logic as kit cells
 .option noopiter
+.option klu
 .include ip/ulutherm.sp
 
 * SUPPLIES

@@ -2,6 +2,7 @@ conversion power at 1 MHz over 32 cycles and over the power bench's 16, logic as
 * Outside CI (benches/power32.toml): the power bench's deck, run on to 32 cycles, so that one run
 * shows whether its 16-cycle average stands for the plan's 32.
 .option noopiter
+.option klu
 .include ip/ulutherm.sp
 
 * SUPPLIES

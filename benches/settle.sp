@@ -1,5 +1,6 @@
 integrator settling, both packets, bs from a source
 .option reltol=1e-5 vntol=1e-7 noopiter
+.option klu
 
 * SUPPLY AND CONTROLS
 vdd vdd 0 {vdd}

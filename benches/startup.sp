@@ -1,5 +1,6 @@
 integrator start-up from supply ramps of 10 us and 1 us with pd low and rst high
 .option noopiter
+.option klu
 
 * SUPPLY RAMPS
 * Two copies of the front end, each on its own supply. One ramps over 10 us; the other ramps over

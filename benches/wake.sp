@@ -1,5 +1,6 @@
 wake-up from en with the logic as kit cells, timed inside the reset that ut_ctrl holds after en
 .option noopiter
+.option klu
 .include ip/ulutherm.sp
 
 * SUPPLY AND CONTROLS
