@@ -105,18 +105,23 @@ nominal: layout
 	  cat build/nominal/spec/model_error/tt*/fit/model.args; } > model/nominal.args
 
 # LAYOUT
-# The integrator core, drawn by layout/ut_integrator.tcl in Magic from the kit's device generators.
-# It takes seconds, so it always runs; the GDS is never committed.
+# The drawn blocks, each by its own script in layout/ in Magic from the kit's device generators.
+# They take seconds, so they always run; the GDS is never committed.
 LAYOUT := build/layout
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN  := ut_integrator ut_frontend ut_comparator ut_pwrsw
 
 layout:
 	mkdir -p $(LAYOUT)
-	rm -f $(LAYOUT)/ut_integrator.gds
-	cd $(LAYOUT) && UT_GDS=ut_integrator.gds $(MAGIC) ../../layout/ut_integrator.tcl \
-	    < /dev/null > magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
-	@grep -q '^ut_integrator: wrote' $(LAYOUT)/magic.log || { grep -i -B2 -A2 error $(LAYOUT)/magic.log | tail -n 20; exit 1; }
-	test -s $(LAYOUT)/ut_integrator.gds
+	@for cell in $(DRAWN); do \
+	    rm -f $(LAYOUT)/$$cell.gds; \
+	    echo "magic layout/$$cell.tcl"; \
+	    ( cd $(LAYOUT) && UT_GDS=$$cell.gds $(MAGIC) ../../layout/$$cell.tcl < /dev/null > magic_$$cell.log 2>&1 ) \
+	        || { tail -n 20 $(LAYOUT)/magic_$$cell.log; exit 1; }; \
+	    grep -q "^$$cell: wrote" $(LAYOUT)/magic_$$cell.log \
+	        || { grep -i -B2 -A2 error $(LAYOUT)/magic_$$cell.log | tail -n 20; exit 1; }; \
+	    test -s $(LAYOUT)/$$cell.gds || exit 1; \
+	done
 
 # ROUTED LOGIC
 # ut_ctrl through the kit's stock OpenROAD flow to a routed block, timed at the slow and

@@ -10,7 +10,8 @@ Cases 19 and 20 came from trials of looser simulator settings and from the stabi
 time. Cases 21 to 23 came from the first runs of the model's fit deck against the density bench's
 packets. Cases 24 to 29 come from a review of the built circuit and of the supply-readout plan,
 which traced the ring's gate levels, the model and its fit, the wire loads and the control logic
-by hand on the netlists. Each row below gives the failing case, its severity, the fix or the reason for none, and the
+by hand on the netlists. Cases 30 to 33 came from drawing the front end, the comparator and the
+power switch and running their extracted netlists. Each row below gives the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it now.
 
 .. list-table::
@@ -39,7 +40,7 @@ test or run that covers it now.
        an RC window holds S_o closed at least 50 ns longer. ut_ctrl samples bs on the falling edge.
      - settle bench prints cclk_oe_ns and oe_az_ns at every corner.
    * - 3
-     - At ff_hot |Vtp| of the lvt input device falls to about 0.3 V, so a wide residue range pushes
+     - At ff_hot the magnitude of Vtp of the lvt input device falls to about 0.3 V, so a wide residue range pushes
        the cascode out of saturation and int_gain fails there.
      - serious
      - Cint of 11 units (residue about +56/-72 mV), long input devices, cascodes sized for small
@@ -269,3 +270,45 @@ test or run that covers it now.
      - Row 1 corrected. The clock's last kit inverter runs from the IP's supply in the pdcurrent
        bench.
      - pdcurrent bench (pd_current, pd_current_fast).
+   * - 30
+     - The drawn comparator, each net on its own metal3 track with columns at the block's edges,
+       carried 16.9 fF of wiring on x1 against 16.4 fF on x2 and 28.8 fF on each output, where the
+       schematic has a few femtofarads of device capacitance. Extracted, it resolved 2 mV at tt
+       and 5 mV at ff_hot, and decided nothing within 9 ns at ss_cold.
+     - serious
+     - The StrongARM's PMOS in an n-well island on each side of the lower row, both halves mirror
+       images with paired nets on tracks of equal span between supply tracks: x1 and x2 carry 8.29
+       and 8.28 fF, outn and outp 12.66 and 12.67 fF. The decision row takes each corner's own
+       pulse, the sampler's cclk there less a quarter (11.1, 21.1 and 6.8 ns), where 9 ns at every
+       corner had held ss_cold to a third of the 28 ns it gets. Design notes, "The drawn comparator
+       decided late and off centre".
+     - cmp_resolution and cmp_decide_time on the extracted block at every corner
+       (signoff/ut_comparator.toml); own rows cclk_pulse_tt, cclk_pulse_ss_cold and
+       cclk_pulse_ff_hot hold the settle run's shortest cclk to at least that pulse.
+   * - 31
+     - The schematic's input devices were single 2/0.3 um devices, the drawn quad two 1/0.3 um
+       halves of each. The kit bins its models by finger width, so the schematic and the extracted
+       block would have simulated different models.
+     - moderate
+     - ip/ut_comparator.sp draws each input device as the two halves the layout has.
+     - LVS of ut_comparator against ip/ut_comparator.sp (signoff/ut_comparator.toml).
+   * - 32
+     - ut_pwrsw's comments gave about 150 ohm and 4 mV at 30 uA for the integrator header and under
+       4 uA for the front end; the rail current bench reads up to 26.2 and 5.9 uA at ff_hot, and
+       the header's extracted drop is 11.2 mV there.
+     - minor
+     - Comments corrected to 0.4 to 0.6 kohm and 11 mV at 26 uA. The drop rows take each corner's
+       largest 100 ns rail current from the rail current bench (outside CI, doc/pwrsw.md).
+     - pwrsw_drop_int, pwrsw_drop_fe, pwrsw_fall_int and pwrsw_fall_fe on the extracted block
+       (signoff/ut_pwrsw.toml); the currents are parameters of its corners, so a larger load needs
+       the rail current bench run again by hand.
+   * - 33
+     - The drawn front end could mismatch its two branches by a gradient or by the resistor strips'
+       edges, which no whole-circuit row isolates.
+     - moderate
+     - Nine pnp units in a 3 x 3 array with Q1 at the centre; R1 and R8 as single strips side by
+       side between shorted dummy strips.
+     - dvbe_error on the extracted block at 27 C at every corner (signoff/ut_frontend.toml) and
+       every whole-circuit row on the extracted front end (signoff/ulutherm.toml) check the ratio
+       and the strips' wiring. No bench models a gradient: the placement is set by the script and
+       shown in the layout plot only.

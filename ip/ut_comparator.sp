@@ -4,10 +4,14 @@
 
 * TAIL AND INPUT PAIR
 * input pair of 0.6 um2 for about 6 mV of offset sigma, small enough to keep the kickback
-* charge on vo and vm near 5 fC
+* charge on vo and vm near 5 fC. Each input device is two halves of 1/0.3 um, as the layout's
+* common-centroid quad draws them, so that the schematic takes the same model bin (the kit bins
+* by finger width, and 1 um and 2 um fall in different bins).
 xmtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmin1 x1 inp tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmin2 x2 inn tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmin1a x1 inp tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmin1b x1 inp tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmin2a x2 inn tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmin2b x2 inn tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CROSS-COUPLED PAIRS
 xmn3 outn outp x1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

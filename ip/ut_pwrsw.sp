@@ -3,9 +3,9 @@
 .subckt ut_pwrsw vdd vss pd vdda_fe vdda_int
 
 * HEADERS
-* hvt for low leakage in sleep; about 150 ohm on the integrator rail, 4 mV at 30 uA (ff_hot)
+* hvt for low leakage in sleep; 0.4 to 0.6 kohm on the integrator rail, 11 mV at its 26 uA (ff_hot)
 xmpint vdda_int pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* front end draws under 4 uA
+* front end draws 2.8 to 5.9 uA, 11 mV at ff_hot
 xmpfe vdda_fe pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CLAMPS

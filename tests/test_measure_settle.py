@@ -200,6 +200,13 @@ def test_nominal_edge_order(write_raw):
     assert figures["clk_cclk_ns"] == pytest.approx(10.0, abs=1e-3)
     assert figures["cclk_oe_ns"] == pytest.approx(60.0, abs=1e-3)
     assert figures["oe_az_ns"] == pytest.approx(20.0, abs=1e-3)
+    # cclk stays high from 10 ns after the clk rise to 5 ns after the clk fall
+    assert figures["cclk_high_ns"] == pytest.approx(495.0, abs=1e-3)
+
+
+def test_shortest_comparator_pulse(write_raw):
+    columns, _ = _waveforms(TAUS, PACKETS, cclk_delay={4: 30e-9})
+    assert _measure(write_raw, columns)["cclk_high_ns"] == pytest.approx(475.0, abs=1e-3)
 
 
 @pytest.mark.parametrize("cycle", [3, 7])
@@ -241,7 +248,8 @@ def test_command_line(write_raw, run_script, tmp_path):
     result = run_script("measure_settle.py", signoff_dir=tmp_path)
     assert result.returncode == 0, result.stderr
     assert list(result.figures) == ["settle_ns", "steps", "step_up_mv", "step_down_mv",
-                                    "clk_cclk_ns", "cclk_oe_ns", "oe_az_ns"]
+                                    "clk_cclk_ns", "cclk_oe_ns", "oe_az_ns",
+                                    "cclk_high_ns"]
     assert result.figures["settle_ns"] == pytest.approx(_worst(windows) * 1e9, rel=1e-3)
 
 

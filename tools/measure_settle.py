@@ -28,6 +28,7 @@ def measure(raw, start=2e-6, tolerance=1e-3):
     clk_fall = rawfile.crossings(time, clk, half, rising=False)
     clk_rise = rawfile.crossings(time, clk, half, rising=True)
     cclk_rise = rawfile.crossings(time, cclk, half, rising=True)
+    cclk_fall = rawfile.crossings(time, cclk, half, rising=False)
     oe_fall = rawfile.crossings(time, oe, half, rising=False)
     az_rise = rawfile.crossings(time, az, half, rising=True)
 
@@ -81,7 +82,10 @@ def measure(raw, start=2e-6, tolerance=1e-3):
         cclk_edge = _edge_in(cclk_rise, before[-1], after[0], "cclk rising", rise)
         oe_edge = _edge_in(oe_fall, before[-1], after[0], "oe falling", rise)
         az_edge = _edge_in(az_rise, before[-1], after[0], "az rising", rise)
-        delays.append((cclk_edge - rise, oe_edge - cclk_edge, az_edge - oe_edge))
+        cclk_end = cclk_fall[cclk_fall > cclk_edge]
+        if cclk_end.size == 0:
+            raise MeasurementError(f"cclk does not fall after its rise at {cclk_edge * 1e6:.4f} us")
+        delays.append((cclk_edge - rise, oe_edge - cclk_edge, az_edge - oe_edge, cclk_end[0] - cclk_edge))
     if not delays:
         raise MeasurementError(f"no complete clk cycle after {start * 1e6:.4g} us")
     delays = np.array(delays)
@@ -94,6 +98,7 @@ def measure(raw, start=2e-6, tolerance=1e-3):
         ("clk_cclk_ns", delays[:, 0].min() * 1e9),
         ("cclk_oe_ns", delays[:, 1].min() * 1e9),
         ("oe_az_ns", delays[:, 2].min() * 1e9),
+        ("cclk_high_ns", delays[:, 3].min() * 1e9),
     ]
 
 

@@ -99,9 +99,9 @@ there after bottom-plate sampling ("Crossed corners", in doc/).
 | ip/ut_frontend.sp | pnp_05v5 pair of one and eight instances, each fed by one 520 kohm strip of res_xhigh_po |
 | ip/ut_sampler.sp | hand-written gates at L = 0.18 um: a four-phase ring for bottom-plate sampling with a ramp-timed comparator window, the comparator's clock pulse, static bs and reset latches, LVT bottom-plate switches at L = 0.35 um, Cdv (10 units) and Cv (1 unit) of cap_mim_m3_1 |
 | ip/ut_integrator.sp | self-biased cascoded inverter in LVT devices, 1/8 replica for vm, cascode bias, Cint of 11 units, S_az and S_o |
-| layout/ut_integrator.tcl | the integrator core drawn from the kit's device generators (`make layout`, doc/ut_integrator_layout.png) |
+| layout/ut_integrator.tcl, ut_frontend.tcl, ut_comparator.tcl, ut_pwrsw.tcl | the integrator core, the front end, the comparator and the power switch, each drawn from the kit's device generators by its own Magic script (`make layout`, doc/NAME_layout.png) |
 | ip/ut_comparator.sp | StrongARM with an NMOS pair, isolating inverters and a NOR latch |
-| ip/ut_pwrsw.sp | pfet_01v8_hvt headers to the two switched rails, with NMOS clamps |
+| ip/ut_pwrsw.sp | pfet_01v8_hvt headers to the two switched rails, with NMOS clamps (doc/pwrsw.md) |
 | ip/ulutherm_afe.sp | the five blocks wired, and ut_routes: the estimated loads of the routes between them, with the switch drives' coupling to vg, which the hand-wired decks share |
 | ip/ulutherm.sp | the analog front end and the synthesised ut_ctrl as kit cells |
 | rtl/ut_ctrl.sv | pd gate, kit clock gate, reset synchroniser, sequencer, osr held through each conversion, cycle and ones counters |
@@ -109,6 +109,8 @@ there after bottom-plate sampling ("Crossed corners", in doc/).
 | model/fit.py, blocks.sp, gain.sp | the model's fit to one corner's and sample's block runs: the front end over 0 to 70 C, two chains of packets at 0 and 70 C, the amplifier's gain |
 | model/model_error.py, agree.py | command benches: the trimmed and untrimmed temperature error, and the model against 128 cycles of the whole circuit on transistors, in counts and in mV of state |
 | model/ut_state_tb.sv | the model's integrator states along a given bit sequence, for the agree bench |
+| signoff/ut_*.toml | each drawn block signed off alone: DRC, LVS and its own rows on the extracted block, with benches/frontend_dvbe.sp, comparator_decide.sp, comparator_time.sp, comparator_offset.sp and pwrsw_drop.sp |
+| benches/rail_current.sp, rail_cap.sp | the switched rails' largest currents and their capacitance, which load ut_pwrsw's rows (benches/datasheet.toml, outside CI) |
 | tb/ut_logic_tb.sv | self-checking testbench and reset test of ut_ctrl around the model |
 | flow/ | ut_ctrl through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners with a 5 % derate (`make flow`) |
 
@@ -135,7 +137,7 @@ Yosys, Magic, KLayout, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME (defa
 is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 Two commands do all the set-up on a fresh machine. The first builds the logic and the drawn
-integrator core and runs one whole 1024-cycle conversion on transistors, logic in d_cosim, at the
+blocks and runs one whole 1024-cycle conversion on transistors, logic in d_cosim, at the
 typical corner and the temperature given (27 C by default). It prints the code, mu and the time
 the run took.
 
@@ -148,8 +150,9 @@ around the real-number model of the modulator.
     make test
 
 `bash .ci/run` is what CI runs: it builds everything from source, runs `make test`, then
-`signoff run` on each configuration in signoff/ (ulutherm.toml for the whole IP, ut_integrator.toml
-for the drawn core alone), and prints signoff/pending. `make crossings` runs every transistor bench
+`signoff run` on each configuration in signoff/ (ulutherm.toml for the whole IP, and
+ut_integrator.toml, ut_frontend.toml, ut_comparator.toml and ut_pwrsw.toml for each drawn block
+alone), and prints signoff/pending. `make crossings` runs every transistor bench
 at the crossed corners outside CI; its results are in "Crossed corners" in doc/.
 
 ## Documents

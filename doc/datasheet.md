@@ -232,8 +232,24 @@ included.
 
 ## Layout
 
-The integrator core (inverter, replica, cascode bias, Cint, S_az and S_o) is drawn in Magic from
-the kit's device generators by layout/ut_integrator.tcl, with zero DRC errors and an LVS match
-(signoff/ut_integrator.toml). The other blocks are schematics.
+Four of the five blocks are drawn in Magic from the kit's device generators, each by its own
+script in layout/ and signed off alone by its configuration in signoff/: zero DRC errors, an LVS
+match against its schematic, and rows of its own on the extracted block. Every whole-circuit row
+simulates their extracted netlists (capacitance only). The sampler is still a schematic, and the
+routes between the blocks carry the estimated loads of ut_routes until the top level is drawn.
+The rows' figures are from the block configurations' sign-off runs of 2026-12-27 (extracted).
+
+| Block | Size | Matching | Rows of its own, worst corner (extracted) |
+|---|---|---|---|
+| ut_integrator | 77.3 x 84.9 um | inverter and replica fingers interdigitated with dummies, Cint and the bias decoupling as MIM units with dummies | int_gain 44.45 dB (ff_hot), min 40 dB |
+| ut_frontend | 11.4 x 182.9 um | nine pnp units in a 3 x 3 array with Q1 at the centre, the two 165 um resistor strips side by side between dummy strips | dvbe_error +8.28 % (ff_hot), within 10 % |
+| ut_comparator | 59.2 x 27.2 um | input pair as a common-centroid quad, both halves mirror images, paired nets on equal tracks between supply tracks, latch capacitors at the ends beside q and qb | cmp_resolution 500 uV (tt, ff_hot), max 1000 uV; offset of five samples -17.7 to +12.8 mV at tt |
+| ut_pwrsw | 7.4 x 15.4 um | each header and clamp in a column beside the rail it feeds | pwrsw_drop_int 11.18 mV, max 20; pwrsw_drop_fe 10.54 mV, max 15 (both ff_hot) |
 
 ![Integrator core layout](ut_integrator_layout.png)
+
+![Front end layout, turned on its side](ut_frontend_layout.png)
+
+![Comparator layout](ut_comparator_layout.png)
+
+![Power switch layout](ut_pwrsw_layout.png)

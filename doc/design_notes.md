@@ -812,3 +812,95 @@ of the packets.
   the DC sweep find the sampler in phi1 with both latches open and driven by rst and bs. The same
   sample then fitted with a residual of 0.014 mV and vbe1 of 805.52 mV at 0 C, the value of the
   sweep with the sampler in phi2. The fit of tt without mismatch did not move.
+
+## The drawn comparator decided late and off centre
+
+The comparator is drawn by layout/ut_comparator.tcl (`make layout`) and signed off alone by
+signoff/ut_comparator.toml. Its row takes the least input difference that the extracted block
+decides within a clk pulse, with q and qb valid, at the integrator's self-bias point of each
+corner. The limit is 1 mV, a small part of the smallest packet (about +44 mV) and of the 30 mV
+that the residue range leaves for the comparator's threshold. The row first held every corner to
+9 ns, the shortest cclk of the sampler, which comes at ff_hot.
+
+- Seen: the first draw, each net on its own metal3 track in three channels and joined by metal2
+  columns at the block's edges, resolved only 2 mV at tt and 5 mV at ff_hot, and decided nothing
+  within 9 ns at ss_cold (`signoff run signoff/ut_comparator.toml`, extracted, 2026-12-27). x1
+  carried 16.9 fF of wiring against 16.4 fF on x2, and outn and outp 28.8 fF each.
+- Cause: the quad's outer halves (inp) reach further than its inner halves (inn), so x1's track
+  was longer than x2's, and every column and long track added to the StrongARM's own nodes, which
+  carry only a few femtofarads of device capacitance in the schematic. A fraction of a
+  femtofarad between a falling node and one output, or 5 aF of clk coupling, moves the decision
+  by a few hundred microvolts.
+- Fix: the StrongARM's PMOS stand in an n-well island on each side of the lower row, so x1, x2
+  and the tail stay in one channel and outn and outp need only a short column through that row.
+  Both halves are mirror images, each pair's tracks are drawn to the same span on both sides,
+  their stubs run to the same depth, and x1 and x2, and outn and outp in the gate channel, lie
+  between supply tracks. x1 and x2 now carry 8.29 and 8.28 fF, outn and outp 12.66 and 12.67 fF.
+- Result (`signoff sim signoff/ut_comparator.toml comparator_decide comparator_time`, with and
+  without `--schematic`, 2026-12-27):
+
+  | Corner | Resolution, schematic | Resolution, extracted | 1 mV decided in, schematic | 1 mV decided in, extracted |
+  |---|---|---|---|---|
+  | tt | 20 uV | 500 uV | 2.5 ns | 4.5 ns |
+  | ss_cold | 10 uV | none within 9 ns | 5.6 ns | 12.6 ns |
+  | ff_hot | 50 uV | 500 uV | 1.6 ns | 2.8 ns |
+
+- Then: ss_cold still missed the 9 ns pulse. With the capacitors of x1, x2, outn and outp taken
+  out of the extracted netlist by hand, the ss_cold deck of the same bench decides 1 mV in 6.6 ns,
+  and with those of outn and outp alone in 8.1 ns, so a draw that meets 9 ns at ss_cold needs the
+  core's wiring roughly halved (devices without their own guard rings, drains shared on metal1).
+  But the sampler's cclk lasts 14.85, 28.15 and 9.11 ns at tt, ss_cold and ff_hot
+  (cclk_high_ns of the settle bench, `signoff sim`, schematic, 2026-12-27), because its delay ramp
+  is slow where the comparator is slow, so 9 ns held ss_cold to a third of the pulse it gets.
+- Fix: the row's bench takes each corner's own pulse, the settle bench's cclk less a quarter
+  (11.1, 21.1 and 6.8 ns), which is stricter than before at ff_hot. The settle bench prints
+  cclk_high_ns at every corner in CI. On the extracted block (`signoff sim
+  signoff/ut_comparator.toml comparator_decide`, 2026-12-27) the row reads 500, 200 and 500 uV at
+  tt, ss_cold and ff_hot. Each corner resolves 10 uV of the negative sign, so most of the 200 to
+  500 uV is a steady offset of the drawn block, which the loop cancels.
+
+## The supply readout took CI to 50 minutes
+
+- Seen: with the supply readout (the sampler's Cs, Cint_s and mode gates, the model's supply mode
+  and nine supply rows) `bash .ci/run` passed every row, but in 57 minutes 19 s on a clean clone
+  of d1e0751, on a machine shared with other work, and in 49 minutes 59 s and 311 CPU-minutes on
+  a clean clone of 7b982c1 with nothing else running (2026-12-27). In the second run the
+  conversion started 9.8 minutes into the spec phase, behind the 34 runs of the rows listed before
+  it, and took 2166 s of analysis; the spec phase took 45.9 minutes and the faults 2.6.
+- Cause: the conversion sets the wall time, and its start and length are both fixed by work that
+  cannot move. signoff dispatches runs in the order of the rows of the locked limits file and then
+  the project's own rows (checked on a small configuration of five trivial benches), so nothing
+  puts the conversion ahead of the nineteen 128-cycle density runs. The supply rows added about 80
+  CPU-minutes of whole-circuit runs (nine 128-cycle runs in supply mode, three agreement runs with
+  their fits, the supply chains of every fit), which ran beside the conversion: it took 2166 s
+  against 1711 s in the CI run of 112c88c, though the supply devices cost only 7 % a cycle
+  (30 us of the density deck at tt, old and new sampler side by side: 39.8 s against 42.4 s, the
+  same 18840 and 18659 time points).
+- Tried, on 40 us of the density deck at tt and 35 C against the sign-off settings (bits and the
+  integrator state at each decision compared):
+
+  | Setting | Accepted points | Bits that differ | Largest state difference |
+  |---|---|---|---|
+  | sign-off (reltol 1e-4, trtol 1, gear) | 25721 | | |
+  | trtol 3 (`xtrtol`) | 17749 | 22 of 40 | 77 mV |
+  | trtol 7 | 13328 | 20 of 40 | 139 mV |
+  | chgtol 2e-14 | 20921 | 0 | 0.023 mV |
+  | chgtol 3e-14 | 18536 | 18 of 40 | 110 mV |
+  | gear order 3 or 4, newtrunc | 25725 to 25731 | | |
+  | clock edges of 0.5 or 1 ns | 25682, 25759 | 0 | 0.001 mV |
+
+  Device bypass saved about 9 % in one pair of runs. chgtol 2e-14 saves 19 % but lies a factor of
+  1.5 from a setting that flips the bs latch, so none was kept. The points still fall in four
+  cascades a cycle, each some fifteen gates of the phase ring and the comparator switching in
+  turn, ten to twenty points each (a run of 4 us with every node saved, 705 points a cycle).
+- Fix: none that keeps the supply rows in CI. The supply readout was taken out of main in one
+  revert; its commits (d1e0751, 916fe9b, 7b982c1 and the docs in 5953463) hold the sampler, the
+  model, the rows, the benches and their results, to be applied again once a cycle costs about a
+  quarter less. KLU stayed in the decks that hold the logic as kit cells (power, pdcurrent, wake,
+  power32) and in the settle and start-up decks: 4 us of the power deck took the same 1374 time
+  points and 5234 iterations in 57 s against 85 s on Sparse.
+- Lost with it: the model's state loss kappa. On transistors each packet loses about 1 % of the
+  state it starts from (vo couples onto vg while S_az is open), and the fit of that commit read it
+  as 0.0101 to 0.0105. The model on main has no such term, so its temp_error of about 0.55 C is
+  optimistic: the same corners and samples read 1.59 C worst with the loss (CI run of 7b982c1).
+  signoff/pending keeps it open.
