@@ -69,6 +69,11 @@ xrt 0 vbe1 vbe8 ret vo vm az azb oe oeb cclk bs bsb pd vdda_fe vdda_int ut_route
 .control
 set num_threads=1
 option noopiter
+* KLU for the two transients, as in the settle deck: on the extracted front end and power switch,
+* Sparse stopped the tt run with a timestep too small where clk falls (design notes, "The whole
+* circuit on the drawn blocks"). The held circuits below are sourced afresh and solve on Sparse,
+* since KLU cannot add the matrix entries that their .nodeset lines need.
+option klu
 * The load that the forward output draws is left out of the transient, where it only slows the
 * solver (to a crawl at ss_cold); the copies for the AC analysis have it. The 1 F injection
 * capacitor is 1 pF here, because at the clock edge's small time steps its conductance reached

@@ -11,8 +11,9 @@ The integrator amplifier is a cascoded CMOS inverter that biases itself through 
 with offset-compensated switching. It needs no bias reference and no start-up loop, so the
 modulator is ready well within a microsecond of en.
 
-The circuit is hand-written SPICE on the kit's devices, and the integrator core is drawn in Magic
-from the kit's device generators. The control logic is synthesisable SystemVerilog, mapped to
+The circuit is hand-written SPICE on the kit's devices. Four of its five blocks, the integrator
+core, the front end, the comparator and the power switch, are drawn in Magic from the kit's
+device generators; the sampler is still a schematic. The control logic is synthesisable SystemVerilog, mapped to
 sky130_fd_sc_hd by Yosys.
 
 ## Block diagram

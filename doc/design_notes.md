@@ -904,3 +904,34 @@ that the residue range leaves for the comparator's threshold. The row first held
   as 0.0101 to 0.0105. The model on main has no such term, so its temp_error of about 0.55 C is
   optimistic: the same corners and samples read 1.59 C worst with the loss (CI run of 7b982c1).
   signoff/pending keeps it open.
+
+## The whole circuit on the drawn blocks
+
+- Seen: with the layout keys of ut_frontend, ut_comparator and ut_pwrsw in signoff/ulutherm.toml,
+  so that every whole-circuit bench held their extracted netlists, `bash .ci/run` on a clean clone
+  of 8cc9ee3 (2026-12-27) passed 22 of the 24 row items of the whole IP and every block
+  configuration, in 61 minutes 32 s and 275 CPU-minutes. The stab deck stopped at tt ("Timestep
+  too small" at 14 ps, on the node that holds the core's switch gates low), and model_state read
+  6.82 mV against its 5 mV at tt and 70 C (0.68 to 2.09 mV on the schematic blocks in the CI run
+  of 112c88c). The conversion took 2644 s of analysis and started 14.8 minutes in.
+- Cause of model_state: the model's states less the transistors' fall by 0.049 mV a cycle, and
+  each cycle's step follows the state it starts from (correlation 0.79): the state loss that the
+  model lacks (signoff/pending, model-kappa), larger with the drawn comparator's input wiring on
+  vo. With the comparator's schematic and the front end and power switch extracted, the same
+  agree run reads 2.62 mV at tt and 70 C (`signoff sim signoff/ulutherm.toml agree --corner tt
+  --at temp=70`, 2026-12-27).
+- Cause of the stop: none found in the netlists. With the comparator's schematic the tt run still
+  stopped, at 450 ns where clk falls. With KLU for the deck's two transients, as in the settle
+  deck, the tt run of the whole extracted set read 109.7 deg (110.3 deg on the schematic blocks).
+  KLU for the whole deck fails instead: the held copies for the AC analysis set .nodeset lines,
+  and KLU cannot add the matrix entries that they need, so those copies stay on Sparse.
+- Cause of the time: this machine takes about 2.9 ms an accepted point of the density deck (30 us
+  at tt and 35 C: 53.4 to 56.7 s for 19847 points on the schematic blocks in three runs, 56.0 to
+  59.3 s for 19852 on the extracted), where the sampler trials earlier the same day took about
+  2.1 ms, so every whole-circuit bench took about 35 % longer than in the CI runs that the README
+  cites. The extracted blocks cost no more points and about 5 % a point, half of it the
+  comparator's (54.75 s with the comparator's schematic alone).
+- Fix: the whole-circuit benches hold the extracted front end and power switch and the
+  comparator's schematic; the stab deck solves its transients on KLU; the block configurations
+  run beside the whole IP's in CI. The extracted comparator waits for the model's state loss
+  (signoff/pending, extracted-comparator, with its attempts in doc/attempts/).
