@@ -10,7 +10,7 @@ Cases 19 and 20 came from trials of looser simulator settings and from the stabi
 time. Cases 21 to 23 came from the first runs of the model's fit deck against the density bench's
 packets. Cases 24 to 29 come from a review of the built circuit and of the supply-readout plan,
 which traced the ring's gate levels, the model and its fit, the wire loads and the control logic
-by hand on the netlists. Cases 30 to 33 came from drawing the front end, the comparator and the
+by hand on the netlists. Cases 30 to 34 came from drawing the front end, the comparator and the
 power switch and running their extracted netlists. Each row below gives the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it now.
 
@@ -312,3 +312,14 @@ test or run that covers it now.
        every whole-circuit row on the extracted front end (signoff/ulutherm.toml) check the ratio
        and the strips' wiring. No bench models a gradient: the placement is set by the script and
        shown in the layout plot only.
+   * - 34
+     - The model's integrator had no state loss, where on transistors each packet moves by about
+       1 % of the state it starts from. Its trimmed error read 0.55 C where the same corners and
+       samples read 1.59 C with the loss, and on the extracted comparator model_state read
+       6.82 mV against 5.
+     - serious
+     - kappa in model/ut_modulator.sv's integrator, fitted by model/fit.py from each packet's
+       starting state in the fit's chains, with the first packet after a release left out.
+       Design notes, "The model's state loss".
+     - model_state at tt and 0, 35 and 70 C on the extracted blocks; temp_error and
+       temp_error_nominal on the model with the loss; tests/test_fit.py fits back known losses.

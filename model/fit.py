@@ -33,7 +33,7 @@ STATE_RANGE = (-0.080, 0.060)  # V, state span over which the gain is taken
 SETTLED = 2e-6  # s, edges before this follow the operating point and are left out
 
 PARAMETERS = ("t_ref", "vg0", "vbe_ref", "eta", "rho", "delta", "alpha", "cu_over_cint", "e1", "e2",
-              "gain_ref", "gain_tc", "beta0", "beta1", "threshold")
+              "gain_ref", "gain_tc", "beta0", "beta1", "kappa", "threshold")
 
 
 class FitError(Exception):
@@ -212,14 +212,16 @@ def fit_gain(vg, vo):
 # PACKETS
 
 def packet_records(raw, gain):
-    """(bits, packets, decisions, replica) from one chain transient.
+    """(bits, packets, starts, firsts, decisions, replica) from one chain transient.
 
     The state is vo - vg at each rising clk edge, over (1 + 1/A) because vg sits state/A below
-    the self-bias point there. Each packet comes out of the integrator equation of the model,
+    the self-bias point there. Each packet comes out of the integrator equation of the model
+    without its state loss,
       packet = state' (1 + 1/(A beta)) - state (1 + 1/A),
-    with the feedback factor of the packet's own bit.
-    and each decision pairs a state with q just before the next falling edge. replica is vm - vo
-    at the rising edge that ends the reset, where the state is zero.
+    with the feedback factor of the packet's own bit; starts holds the state each packet starts
+    from, and firsts marks the first packet after a release. Each decision pairs a state with q
+    just before the next falling edge. replica is vm - vo at the rising edge that ends the reset,
+    where the state is zero.
     """
     time = raw.time
     clk, rst, bs, q = (raw.signal(name) for name in ("clk", "rst", "bs", "q"))
@@ -232,7 +234,8 @@ def packet_records(raw, gain):
     if falls.size < PACKETS + 2:
         raise MeasurementError(f"{raw.path}: only {falls.size} falling clk edges")
 
-    bits, packets, decisions = [], [], []
+    bits, packets, starts, firsts, decisions = [], [], [], [], []
+    first = True
     for fall in falls:
         before, after = rises[rises < fall], rises[rises > fall]
         if before.size == 0 or after.size == 0:
@@ -242,9 +245,13 @@ def packet_records(raw, gain):
         if before[-1] > SETTLED:
             decisions.append((start, rawfile.sample(time, q, fall - 20e-9) > half))
         if before[-1] < SETTLED or rawfile.sample(time, rst, fall) > half:
+            first = True
             continue
         bit = rawfile.sample(time, bs, fall) > half
         bits.append(bit)
+        starts.append(start)
+        firsts.append(first)
+        first = False
         packets.append(end * (1 + 1 / (gain * BETA[int(bit)])) - start * (1 + 1 / gain))
     if len(packets) != PACKETS:
         raise MeasurementError(f"{raw.path}: {len(packets)} packets, {PACKETS} expected")
@@ -256,7 +263,7 @@ def packet_records(raw, gain):
         raise MeasurementError(f"{raw.path}: rst is never released")
     release = rises[rises < releases[0]][-1]
     replica = rawfile.sample(time, raw.signal("vm") - raw.signal("vo"), release)
-    return bits, np.array(packets), decisions, replica
+    return bits, np.array(packets), np.array(starts), np.array(firsts), decisions, replica
 
 
 def fit_packets(kelvin, vbe_at, dvbe_at, up, down):
@@ -266,6 +273,27 @@ def fit_packets(kelvin, vbe_at, dvbe_at, up, down):
     if g <= 0 or alpha_g <= 0:
         raise FitError(f"packet gains {g:.4g} and {alpha_g:.4g} are not positive")
     return {"alpha": alpha_g / g, "cu_over_cint": g, "e1": -minus_alpha_g_e1 / alpha_g, "e2": g_e2 / g}
+
+
+def fit_kappa(runs):
+    """The share of the state that leaves Cint with each packet, from [(bits, packets, starts, firsts)].
+
+    vo couples onto vg while S_az is open, and the comparator's input wiring and kickback sit on
+    vo, so a packet that starts from a state s reads packet = p_bit - kappa s after the integrator
+    equation without loss. Each run gives one kappa from its packets other than the first after a
+    release, which also carry the release's own charge, and the runs' mean is taken.
+    """
+    values = []
+    for bits, packets, starts, firsts in runs:
+        chosen = ~firsts
+        basis = np.column_stack((~bits[chosen], bits[chosen], -starts[chosen])).astype(float)
+        if np.linalg.matrix_rank(basis) < 3:
+            raise FitError("the packets do not part kappa from the two packets")
+        (_, _, kappa), *_ = np.linalg.lstsq(basis, packets[chosen], rcond=None)
+        values.append(float(kappa))
+    if max(values) - min(values) > 0.01:
+        raise FitError(f"kappa reads {min(values):.4g} to {max(values):.4g} between the packet runs")
+    return float(np.mean(values))
 
 
 def fit_threshold(decisions, replica):
@@ -293,23 +321,32 @@ def fit_folder(folder):
         kelvin = sweep.vectors[sweep.names[0]] + ZERO_CELSIUS
         fitted, residual = fit_frontend(kelvin, sweep.signal("vbe1"), sweep.signal("vbe8"))
 
-        gains, ups, downs, decisions, replicas = [], [], [], [], []
+        gains, runs, decisions, replicas = [], [], [], []
         for celsius in PACKET_TEMPERATURES:
             tag = f"{celsius:g}"
             sweep = rawfile.read(folder / f"gain_{tag}.raw")
             gain = fit_gain(sweep.signal("vg"), sweep.signal("vo"))
-            bits, packets, read, replica = packet_records(rawfile.read(folder / f"packets_{tag}.raw"), gain)
+            bits, packets, starts, firsts, read, replica = packet_records(
+                rawfile.read(folder / f"packets_{tag}.raw"), gain)
             gains.append(gain)
-            ups.append(float(np.mean(packets[~bits])))
-            downs.append(-float(np.mean(packets[bits])))
+            runs.append((bits, packets, starts, firsts))
             decisions += read
             replicas.append(replica)
     except (RawFileError, MeasurementError) as error:
         raise FitError(str(error)) from None
 
+    # The packets without the state loss, from the packets after the first of each chain, as in a
+    # conversion, where only the first packet follows a release
+    kappa = fit_kappa(runs)
+    ups, downs = [], []
+    for bits, packets, starts, firsts in runs:
+        lossless = packets + kappa * starts
+        ups.append(float(np.mean(lossless[~bits & ~firsts])))
+        downs.append(-float(np.mean(lossless[bits & ~firsts])))
+
     temperatures = np.array(PACKET_TEMPERATURES) + ZERO_CELSIUS
     gain_tc, gain_ref = np.polyfit(temperatures - T_REF, gains, 1)
-    fitted |= {"gain_ref": gain_ref, "gain_tc": gain_tc, "beta0": BETA[0], "beta1": BETA[1]}
+    fitted |= {"gain_ref": gain_ref, "gain_tc": gain_tc, "beta0": BETA[0], "beta1": BETA[1], "kappa": kappa}
     fitted |= fit_packets(temperatures, vbe(fitted, temperatures), dvbe(fitted, temperatures),
                           np.array(ups), np.array(downs))
     fitted["threshold"], spread = fit_threshold(decisions, float(np.mean(replicas)))

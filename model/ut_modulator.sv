@@ -31,6 +31,7 @@ module ut_modulator (
   real gain_tc = -1.20066;  // 1/K
   real beta0 = 0.482456;  // Cint/(Cint + Cdv + Cv + Cin), feedback factor in phi2 for bs = 0
   real beta1 = 0.482456;  // the same for bs = 1: Cdv and Cv both on vbe1
+  real kappa = 0.0101150;  // share of the state that leaves Cint with each packet
   real threshold = 0.00901686;  // V, comparator threshold against the state
 
   // OPERATING POINT
@@ -52,6 +53,7 @@ module ut_modulator (
     void'($value$plusargs("gain_tc=%f", gain_tc));
     void'($value$plusargs("beta0=%f", beta0));
     void'($value$plusargs("beta1=%f", beta1));
+    void'($value$plusargs("kappa=%f", kappa));
     void'($value$plusargs("threshold=%f", threshold));
   end
 
@@ -79,8 +81,10 @@ module ut_modulator (
 
   // INTEGRATOR
   // With finite gain A, vg moves by -state/A in phi2, and the plates on driven nodes and the input
-  // capacitance take their share of the state from Cint. beta is that packet's feedback factor:
-  //   state' * (1 + 1/(A*beta)) = state * (1 + 1/A) + packet
+  // capacitance take their share of the state from Cint. beta is that packet's feedback factor.
+  // vo also couples onto vg while S_az is open, with the comparator's input on it, so a share
+  // kappa of the state leaves Cint with each packet:
+  //   state' * (1 + 1/(A*beta)) = state * (1 + 1/A - kappa) + packet
 
   real state = 0.0;  // V, across Cint from the self-bias point
 
@@ -93,7 +97,7 @@ module ut_modulator (
     kelvin    = temperature_c + ZERO_CELSIUS;
     amplifier = gain(kelvin);
     if (rst) state = 0.0;
-    else state = (state * (1.0 + 1.0 / amplifier) + packet(bs, kelvin)) / (1.0 + 1.0 / (amplifier * (bs ? beta1 : beta0)));
+    else state = (state * (1.0 + 1.0 / amplifier - kappa) + packet(bs, kelvin)) / (1.0 + 1.0 / (amplifier * (bs ? beta1 : beta0)));
   end
 
   // COMPARATOR

@@ -13,7 +13,8 @@ import transfer  # noqa: E402
 
 KNOWN = {"t_ref": fit.T_REF, "vg0": 1.21, "vbe_ref": 0.745, "eta": 3.6, "rho": 1.08, "delta": 0.7e-3,
          "alpha": 9.7, "cu_over_cint": 0.0871, "e1": 1.6e-3, "e2": -4.2e-3,
-         "gain_ref": 420.0, "gain_tc": -1.5, "beta0": fit.BETA[0], "beta1": fit.BETA[1], "threshold": -4.5e-3}
+         "gain_ref": 420.0, "gain_tc": -1.5, "beta0": fit.BETA[0], "beta1": fit.BETA[1], "kappa": 0.0105,
+         "threshold": -4.5e-3}
 REPLICA = -8.0e-3
 VDD = 1.8
 BIAS = 0.85
@@ -32,7 +33,7 @@ def _packet(bit, celsius):
     return KNOWN["alpha"] * KNOWN["cu_over_cint"] * (fit.dvbe(KNOWN, kelvin)[0] - KNOWN["e1"])
 
 
-def _packets_columns(celsius, threshold=KNOWN["threshold"]):
+def _packets_columns(celsius, threshold=KNOWN["threshold"], kappa=KNOWN["kappa"], release=0.0):
     """The fit bench's loop run on the model's equations, as the raw file would hold it."""
     gain = _gain(celsius)
     rst_points, bs_points, stop = fit.timeline()
@@ -52,7 +53,10 @@ def _packets_columns(celsius, threshold=KNOWN["threshold"]):
                 state = 0.0
             else:
                 bit = pwl([falling], bs_points)[0] > VDD / 2
-                state = (state * (1 + 1 / gain) + _packet(bit, celsius)) / (1 + 1 / (gain * fit.BETA[int(bit)]))
+                # the first packet after a release carries the release's own charge too
+                extra = release if before == 0.0 else 0.0
+                state = ((state * (1 + 1 / gain - kappa) + _packet(bit, celsius) + extra)
+                         / (1 + 1 / (gain * fit.BETA[int(bit)])))
             state_points += [(falling + 1e-9, before), (falling + 40e-9, state)]
         rising += 1e-6
     state_trace = pwl(time, state_points)
@@ -76,13 +80,13 @@ def _frontend_columns():
     return {"temp-sweep": celsius, "v(vbe1)": vbe1, "v(vbe8)": vbe1 - fit.dvbe(KNOWN, kelvin)}
 
 
-def _write_runs(folder):
+def _write_runs(folder, **packets):
     dc = "DC transfer characteristic"
     (folder / "frontend.raw").write_bytes(raw_bytes(_frontend_columns(), plotname=dc))
     for celsius in fit.PACKET_TEMPERATURES:
         tag = f"{celsius:g}"
         (folder / f"gain_{tag}.raw").write_bytes(raw_bytes(_gain_columns(celsius), plotname=dc))
-        (folder / f"packets_{tag}.raw").write_bytes(raw_bytes(_packets_columns(celsius)))
+        (folder / f"packets_{tag}.raw").write_bytes(raw_bytes(_packets_columns(celsius, **packets)))
     return folder
 
 
@@ -128,6 +132,7 @@ def test_whole_fit_returns_the_known_parameters(runs):
     assert fitted["cu_over_cint"] == pytest.approx(KNOWN["cu_over_cint"], rel=2e-3)
     assert fitted["e1"] == pytest.approx(KNOWN["e1"], abs=0.2e-3)
     assert fitted["e2"] == pytest.approx(KNOWN["e2"], abs=0.5e-3)
+    assert fitted["kappa"] == pytest.approx(KNOWN["kappa"], abs=0.5e-3)
     assert abs(fitted["threshold"] - KNOWN["threshold"]) * 1e3 <= checks["threshold_window_mv"] / 2 + 1e-9
     assert checks["replica_offset_mv"] == pytest.approx(REPLICA * 1e3, abs=1e-6)
 
@@ -139,6 +144,23 @@ def test_each_packet_is_read_with_its_own_feedback_factor(tmp_path, monkeypatch)
     fitted, _ = fit.fit_folder(_write_runs(tmp_path))
     assert (fitted["beta0"], fitted["beta1"]) == (0.48, 0.86)
     assert fitted["alpha"] == pytest.approx(KNOWN["alpha"], rel=2e-3)
+    assert fitted["e2"] == pytest.approx(KNOWN["e2"], abs=0.5e-3)
+
+
+def test_state_loss_is_fitted_back_and_a_lossless_circuit_reads_none(tmp_path):
+    lossy = tmp_path / "lossy"
+    lossless = tmp_path / "lossless"
+    lossy.mkdir()
+    lossless.mkdir()
+    assert fit.fit_folder(_write_runs(lossy, kappa=0.02))[0]["kappa"] == pytest.approx(0.02, abs=0.5e-3)
+    assert fit.fit_folder(_write_runs(lossless, kappa=0.0))[0]["kappa"] == pytest.approx(0.0, abs=0.5e-3)
+
+
+def test_release_charge_stays_out_of_the_packets(tmp_path):
+    # 2 mV more on each first packet after a release moves neither kappa nor the packet errors
+    fitted, _ = fit.fit_folder(_write_runs(tmp_path, release=2e-3))
+    assert fitted["kappa"] == pytest.approx(KNOWN["kappa"], abs=0.5e-3)
+    assert fitted["e1"] == pytest.approx(KNOWN["e1"], abs=0.2e-3)
     assert fitted["e2"] == pytest.approx(KNOWN["e2"], abs=0.5e-3)
 
 
@@ -232,7 +254,8 @@ def test_model_states_follow_the_integrator_equation(tmp_path):
     gain = _gain(celsius)
     state, expected = 0.0, []
     for bit in bits:
-        state = (state * (1 + 1 / gain) + _packet(bit, celsius)) / (1 + 1 / (gain * known[f"beta{bit}"]))
+        state = ((state * (1 + 1 / gain - known["kappa"]) + _packet(bit, celsius))
+                 / (1 + 1 / (gain * known[f"beta{bit}"])))
         expected.append(state * (1 + 1 / gain))
     assert values == pytest.approx(expected, rel=1e-6, abs=1e-9)
 

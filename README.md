@@ -106,7 +106,7 @@ there after bottom-plate sampling ("Crossed corners", in doc/).
 | ip/ulutherm_afe.sp | the five blocks wired, and ut_routes: the estimated loads of the routes between them, with the switch drives' coupling to vg, which the hand-wired decks share |
 | ip/ulutherm.sp | the analog front end and the synthesised ut_ctrl as kit cells |
 | rtl/ut_ctrl.sv | pd gate, kit clock gate, reset synchroniser, sequencer, osr held through each conversion, cycle and ones counters |
-| model/ut_modulator.sv | real-number model of the modulator: VBE(T), dVBE(T), both packets, the integrator's leak from its finite gain, the comparator's threshold |
+| model/ut_modulator.sv | real-number model of the modulator: VBE(T), dVBE(T), both packets, the integrator's leak from its finite gain and the share of the state lost with each packet (kappa), the comparator's threshold |
 | model/fit.py, blocks.sp, gain.sp | the model's fit to one corner's and sample's block runs: the front end over 0 to 70 C, two chains of packets at 0 and 70 C, the amplifier's gain |
 | model/model_error.py, agree.py | command benches: the trimmed and untrimmed temperature error, and the model against 128 cycles of the whole circuit on transistors, in counts and in mV of state |
 | model/ut_state_tb.sv | the model's integrator states along a given bit sequence, for the agree bench |

@@ -234,11 +234,8 @@ included.
 
 Four of the five blocks are drawn in Magic from the kit's device generators, each by its own
 script in layout/ and signed off alone by its configuration in signoff/: zero DRC errors, an LVS
-match against its schematic, and rows of its own on the extracted block. The whole-circuit rows simulate the
-extracted netlists (capacitance only) of the integrator core, the front end and the power switch,
-and the comparator's schematic: with the extracted comparator the model check read 6.8 mV
-against 5 (design notes, "The whole circuit on the drawn blocks"), so that step is still open.
-The sampler is still a schematic, and the routes between the blocks carry the
+match against its schematic, and rows of its own on the extracted block. Every whole-circuit row simulates their
+extracted netlists (capacitance only). The sampler is still a schematic, and the routes between the blocks carry the
 estimated loads of ut_routes until the top level is drawn. The rows' figures are from the block
 configurations' sign-off runs in the CI run of 8cc9ee3 (extracted).
 

@@ -903,7 +903,7 @@ that the residue range leaves for the comparator's threshold. The row first held
   state it starts from (vo couples onto vg while S_az is open), and the fit of that commit read it
   as 0.0101 to 0.0105. The model on main has no such term, so its temp_error of about 0.55 C is
   optimistic: the same corners and samples read 1.59 C worst with the loss (CI run of 7b982c1).
-  signoff/pending keeps it open.
+  The loss later came back to the model on its own ("The model's state loss").
 
 ## The whole circuit on the drawn blocks
 
@@ -916,10 +916,11 @@ that the residue range leaves for the comparator's threshold. The row first held
   of 112c88c). The conversion took 2644 s of analysis and started 14.8 minutes in.
 - Cause of model_state: the model's states less the transistors' fall by 0.049 mV a cycle, and
   each cycle's step follows the state it starts from (correlation 0.79): the state loss that the
-  model lacks (signoff/pending, model-kappa), larger with the drawn comparator's input wiring on
-  vo. With the comparator's schematic and the front end and power switch extracted, the same
-  agree run reads 2.62 mV at tt and 70 C (`signoff sim signoff/ulutherm.toml agree --corner tt
-  --at temp=70`, 2026-12-27).
+  model lacked. With the comparator's schematic and the front end and power switch extracted, the
+  same agree run read 2.62 mV at tt and 70 C (`signoff sim signoff/ulutherm.toml agree --corner tt
+  --at temp=70`, 2026-12-27). The loss itself is the same with either comparator (kappa 0.01011
+  and 0.01012 in the two fits at tt); the drawn comparator's threshold, -1.6 mV against +9.0 mV
+  on its schematic, moves where the states sit and so what the missing loss adds up to.
 - Cause of the stop: none found in the netlists. With the comparator's schematic the tt run still
   stopped, at 450 ns where clk falls. With KLU for the deck's two transients, as in the settle
   deck, the tt run of the whole extracted set read 109.7 deg (110.3 deg on the schematic blocks).
@@ -931,7 +932,30 @@ that the residue range leaves for the comparator's threshold. The row first held
   2.1 ms, so every whole-circuit bench took about 35 % longer than in the CI runs that the README
   cites. The extracted blocks cost no more points and about 5 % a point, half of it the
   comparator's (54.75 s with the comparator's schematic alone).
-- Fix: the whole-circuit benches hold the extracted front end and power switch and the
-  comparator's schematic; the stab deck solves its transients on KLU; the block configurations
-  run beside the whole IP's in CI. The extracted comparator waits for the model's state loss
-  (signoff/pending, extracted-comparator, with its attempts in doc/attempts/).
+- Fix: the model takes the state loss ("The model's state loss", below), and every
+  whole-circuit bench holds the extracted front end, comparator and power switch; the stab deck
+  solves its transients on KLU; the block configurations run beside the whole IP's in CI. With
+  the loss, the agree run at tt and 70 C on all three extracted reads 0.28 mV (`signoff sim`,
+  2026-12-27). The attempts are in doc/attempts/extracted-comparator-N.md.
+
+## The model's state loss
+
+- Seen: on transistors each packet moves by about 1 % of the state it starts from, which the
+  model's integrator did not have. The model's trimmed error was then optimistic: with the loss,
+  fitted in the supply-readout commits, the same corners and samples read 1.59 C worst against
+  0.55 C (CI run of 7b982c1), and model_state read 6.82 mV at tt and 70 C on the extracted
+  comparator (CI run of 8cc9ee3).
+- Cause: vo couples onto vg while S_az is open, so when S_o joins vo to Cint a share kappa of the
+  state leaves it: state' (1 + 1/(A beta)) = state (1 + 1/A - kappa) + packet.
+- Fix: model/fit.py reads each packet's starting state from the fit's chains and fits kappa with
+  the two packets by least squares, leaving out the first packet after each release, which also
+  carries the release's own charge; the packets and their errors e1 and e2 are taken without the
+  loss and without that first packet, as in a conversion, where only one packet follows a
+  release. model/ut_modulator.sv takes kappa in its integrator. tests/test_fit.py fits back a
+  known kappa of 0.0105 and 0.02, none from a lossless circuit, and the same e1 and e2 with 2 mV
+  of release charge on each first packet.
+- Result (`signoff sim`, 2026-12-27, front end, comparator and power switch extracted): kappa
+  0.0101, 0.0092 and 0.0115 at tt, ss_cold and ff_hot without mismatch, 0.0090 to 0.0116 over
+  the 12 samples of each; e2 0.25 mV at tt, where the release charge had made it 8.7 mV;
+  temp_error 1.36 C worst (ss_cold, sample 4; 36 values from 0.43 C), temp_error_nominal 0.68 to
+  0.86 C, model_state 0.28 mV at tt and 70 C.
