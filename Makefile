@@ -140,7 +140,8 @@ convert: cosim layout
 
 # CROSSED CORNERS
 # Every transistor bench once at the corners of benches/crossings.toml, outside CI, the whole
-# circuit at both ends of the temperature range and in the middle. The results are recorded in
+# circuit at both ends of the temperature range and in the middle, and each drawn block's own
+# benches at the same corners (benches/crossings_ut_*.toml). The results are recorded in
 # doc/crossings.md.
 CROSSINGS := ff_hot_lowvdd,ss_cold_passlow,ff_hot_passhigh
 
@@ -151,6 +152,12 @@ crossings: logic cosim layout
 	    --out build/crossings/density
 	signoff sim benches/crossings.toml convert --corner $(CROSSINGS) -j 3 \
 	    --out build/crossings/convert
+	signoff sim benches/crossings_ut_frontend.toml dvbe --corner $(CROSSINGS) -j 3 \
+	    --out build/crossings/frontend
+	signoff sim benches/crossings_ut_comparator.toml comparator_decide comparator_time \
+	    --corner $(CROSSINGS) -j 3 --out build/crossings/comparator
+	signoff sim benches/crossings_ut_pwrsw.toml drop --corner $(CROSSINGS) -j 3 \
+	    --out build/crossings/pwrsw
 
 # DATASHEET
 # The runs behind doc/datasheet.md and its plots, outside CI: the model's error at every corner and

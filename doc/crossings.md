@@ -1,7 +1,8 @@
 # Crossed corners
 
-`make crossings` runs every transistor bench, the whole circuit at 0, 35 and 70 C and one whole
-conversion at the three corners of benches/crossings.toml, outside CI:
+`make crossings` runs every transistor bench, the whole circuit at 0, 35 and 70 C, one whole
+conversion and each drawn block's own benches at the three corners of benches/crossings.toml,
+outside CI:
 
 | Corner | Process | VDD | Temp | Passives |
 |---|---|---|---|---|
@@ -10,6 +11,38 @@ conversion at the three corners of benches/crossings.toml, outside CI:
 | ff_hot_passhigh | ff | 1.98 V | 70 C | high |
 
 Slow and cold at the low supply is the sign-off corner ss_cold, so it is not repeated here.
+
+## Run of 2026-12-27, the drawn blocks
+
+Each drawn block's own benches at the three corners, on its extracted netlist, run as `signoff sim
+benches/crossings_ut_frontend.toml dvbe`, `signoff sim benches/crossings_ut_comparator.toml
+comparator_decide comparator_time` and `signoff sim benches/crossings_ut_pwrsw.toml drop`, with
+the gain and settle benches of the whole IP beside them (`signoff sim benches/crossings.toml gain
+settle`, extracted core, front end, comparator and power switch, schematic sampler). The
+comparator's vcm and pulse at each crossing come from those gain and settle runs, and the front
+end's rail current from its dvbe runs at each crossing's own temperature (the comments of the
+crossing files say how). The rail current bench itself was not run at the crossings: the
+integrator header carries ff_hot's 26.3 uA at all three, the largest of the sign-off corners.
+
+| Row (limit) | ff_hot_lowvdd | ss_cold_passlow | ff_hot_passhigh | Met |
+|---|---|---|---|---|
+| int_gain (min 40 dB) | 44.06 | 53.00 | 44.45 | yes |
+| int_settle (max 400 ns) | 118.8 | 148.7 | 132.3 | yes |
+| cclk_high_ns, the sampler's shortest cclk | 16.37 | 22.27 | 11.98 | printed |
+| dvbe_error at 27 C (within 10 %) | +7.00 | +7.12 | +7.14 | yes |
+| cmp_resolution at the crossing's own pulse (max 1000 uV) | 500 | 200 | 500 | yes |
+| cmp_decide_time for 1 mV (printed; pulse 12.3, 16.7 and 9.0 ns) | 4.24 | 11.95 | 3.09 | printed |
+| pwrsw_drop_int (max 20 mV) | 14.11 | 16.36 | 11.18 | yes |
+| pwrsw_drop_fe (max 15 mV) | 9.52 | 10.29 | 7.89 | yes |
+| pwrsw_fall_int / fall_fe (max 1000 ns) | 3.32 / 0.56 | 4.73 / 0.75 | 2.90 / 0.47 | yes |
+
+- The own rows cclk_pulse_tt, cclk_pulse_ss_cold and cclk_pulse_ff_hot name their corners; `signoff
+  sim` applied all three to each crossing, where cclk_pulse_ss_cold's 21.1 ns "missed" at
+  ff_hot_lowvdd and ff_hot_passhigh. At a crossing the comparator's bench takes that crossing's own
+  pulse instead, so those lines do not apply there.
+- The first run of the power switch at the crossings loaded the front-end header with ff_hot's
+  6.0 uA at all three and read 15.9 mV at ss_cold_passlow, over the 15 mV limit; the front end
+  draws 3.8 uA there at 0 C (dvbe bench), so the load was set from the front end's own currents.
 
 ## Run of 2026-12-27, bottom-plate sampling
 
