@@ -39,59 +39,77 @@ sky130_fd_sc_hd by Yosys.
 
 ## Results
 
-Every figure below is from the sign-off run of `bash .ci/run` on a clean clone of commit 112c88c
+Every figure below is from the sign-off run of `bash .ci/run` on a clean clone of commit a2856da
 with an empty HOME (2026-12-27, reltol 1e-4, gear integration), which ended in SIGNOFF PASS for
-ulutherm and for ut_integrator. The integrator core is drawn: every row that holds it simulates
-its extracted netlist (Magic, capacitance only) with the other blocks on the schematic
-(transistors with junction areas and the estimated route loads of ut_routes). The model's rows
-run the model fitted in each run to that corner's and sample's block runs. The datasheet
-(doc/datasheet.md) gives the same figures for the team that integrates the IP.
+ulutherm and for each drawn block's configuration. Four blocks are drawn: every row that holds
+the integrator core, the front end, the comparator or the power switch simulates its extracted
+netlist (Magic, capacitance only), with the sampler on the schematic (transistors with junction
+areas) and the estimated route loads of ut_routes between the blocks. The model's rows run the
+model fitted in each run to that corner's and sample's block runs, with the state loss kappa. The
+datasheet (doc/datasheet.md) gives the same figures for the team that integrates the IP.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| wake: en to vo and vm within 1 mV of the self-bias point (wake) | max 2.0 us | 0.256 us | 0.492 us | 0.166 us | met, extracted core |
-| int_gain: DC gain over -105/+90 mV around the self-bias point (gain) | min 40 dB | 52.25 dB | 53.00 dB | 44.45 dB | met, extracted core |
-| int_settle: settling to 0.1 %, worst packet (settle) | max 400 ns | 127.5 ns | 216.5 ns | 85.8 ns | met, extracted core |
-| int_stability: phase margin in phi2, worse of bs = 0 and 1 (stab) | min 60 deg | 110.3 deg | 111.2 deg | 107.1 deg | met, extracted core |
-| startup: supply ramps of 10 and 1 us to within 1 mV (startup) | max 2.0 us | 0.121 us | 0.703 us | 0.068 us | met, extracted core |
+| wake: en to vo and vm within 1 mV of the self-bias point (wake) | max 2.0 us | 0.258 us | 0.495 us | 0.167 us | met |
+| int_gain: DC gain over -105/+90 mV around the self-bias point (gain) | min 40 dB | 52.25 dB | 53.00 dB | 44.45 dB | met |
+| int_settle: settling to 0.1 %, worst packet (settle) | max 400 ns | 127.7 ns | 216.8 ns | 86.0 ns | met |
+| int_stability: phase margin in phi2, worse of bs = 0 and 1 (stab) | min 60 deg | 109.7 deg | 110.7 deg | 106.5 deg | met |
+| startup: supply ramps of 10 and 1 us to within 1 mV (startup) | max 2.0 us | 0.123 us | 0.703 us | 0.069 us | met |
 | density: 128 cycles, worst of 0, 35 and 70 C (density) | max 0.012 | 0.0030 (0 C) | 0.0045 (0 C) | 0.0011 (0 C) | met |
-| density_mismatch: five fixed-seed samples at 0 and 70 C (density) | max 0.012 | 0.0058 (70 C, sample 1) | - | - | met |
-| residue_top, own row: highest state at a decision (density) | max 90 mV | +61.5 mV (70 C) | +59.3 mV (70 C) | +60.4 mV (70 C) | met |
-| residue_bottom, own row: lowest state at a decision (density) | min -105 mV | -63.0 mV (0 C) | -68.6 mV (0 C) | -63.5 mV (0 C) | met |
-| conversion: one 1024-cycle conversion at 27 C, read from the counter (convert) | max 0.012 | 0.00055 (code 435) | - | - | met |
-| conv_power: converting at 1 MHz, 1.8 V, 27 C (power) | max 60 uW | 36.70 uW | - | - | met |
+| density_mismatch: five fixed-seed samples at 0 and 70 C (density) | max 0.012 | 0.0048 (0 C, sample 2) | - | - | met |
+| residue_top, own row: highest state at a decision (density) | max 90 mV | +57.5 mV (70 C) | +54.5 mV (70 C) | +57.4 mV (70 C) | met |
+| residue_bottom, own row: lowest state at a decision (density) | min -105 mV | -68.5 mV (0 C) | -71.6 mV (0 C) | -68.1 mV (0 C) | met |
+| cclk_pulse_tt, _ss_cold, _ff_hot, own rows: shortest cclk against the comparator's decision pulse (settle) | min 11.1, 21.1, 6.8 ns | 15.10 ns | 28.85 ns | 9.24 ns | met |
+| conversion: one 1024-cycle conversion at 27 C, read from the counter (convert) | max 0.012 | 0.00153 (code 436) | - | - | met |
+| conv_power: converting at 1 MHz, 1.8 V, 27 C (power) | max 60 uW | 37.05 uW | - | - | met |
 | pd_current: power-down, clock running, 27 C, the clock's last inverter on the IP's supply (pdcurrent) | max 50 nA | 30.9 nA | - | - | met |
 | pd_current_fast, stretch: power-down at 70 C (pdcurrent) | max 200 nA | - | - | 92.5 nA | met |
-| temp_error: after a trim at 10 and 60 C, 0 to 70 C, 1.8 V, 12 samples a corner (model_error) | max 2.0 C | 0.49 C (sample 3) | 0.55 C (sample 9) | 0.52 C (sample 9) | met, model |
-| temp_error_untrimmed, stretch: the nominal transfer, no trim (model_error) | printed | 3.20 C (sample 8) | 3.79 C (sample 8) | 3.71 C (sample 12) | printed, model |
-| temp_error_nominal, own row: temp_error at each corner without mismatch (model_error) | max 2.0 C | 0.40 C | 0.36 C | 0.48 C | met, model |
+| temp_error: after a trim at 10 and 60 C, 0 to 70 C, 1.8 V, 12 samples a corner (model_error) | max 2.0 C | 1.24 C (sample 12) | 1.36 C (sample 4) | 1.06 C (sample 7) | met, model |
+| temp_error_untrimmed, stretch: the nominal transfer, no trim (model_error) | printed | 5.82 C (sample 9) | 6.64 C (sample 9) | 6.95 C (sample 8) | printed, model |
+| temp_error_nominal, own row: temp_error at each corner without mismatch (model_error) | max 2.0 C | 0.86 C | 0.68 C | 0.82 C | met, model |
 | model_agreement: ones in 128 cycles, model against transistors, 0, 35 and 70 C (agree) | max 2 counts | 0, 0, 0 | - | - | met |
-| model_state, own row: largest vo - vg difference over 128 cycles, model run along the transistors' bits, 0, 35 and 70 C (agree) | max 5 mV | 0.68, 1.64, 2.09 mV | - | - | met, model against transistors |
+| model_state, own row: largest vo - vg difference over 128 cycles, model run along the transistors' bits, 0, 35 and 70 C (agree) | max 5 mV | 0.15, 0.43, 0.28 mV | - | - | met, model against transistors |
 | logic_bench: failed checks of the testbench around the model (logic) | 0 | 0 | - | - | met, RTL in Icarus |
 | logic_reset: unknown outputs after reset (logic) | 0 | 0 | - | - | met, RTL in Icarus |
 | logic_route: violations after the stock OpenROAD flow (flow) | 0 | 0 | - | - | met, routed |
 | logic_setup: worst setup slack, slow and fast, 5 % derate (flow) | min 0 ns | 296.51 ns | - | - | met, routed |
 | logic_hold: worst hold slack, slow and fast, 5 % derate (flow) | min 0 ns | 0.159 ns | - | - | met, routed |
 | ut_integrator: DRC, LVS, int_gain on the extracted block (signoff/ut_integrator.toml) | 0 errors, match, min 40 dB | 52.25 dB | 53.00 dB | 44.45 dB | met |
+| ut_frontend: DRC, LVS, dvbe_error at 27 C on the extracted block (signoff/ut_frontend.toml) | 0 errors, match, within 10 % | +7.14 % | +6.27 % | +8.28 % | met |
+| ut_comparator: DRC, LVS, cmp_resolution within the corner's pulse on the extracted block (signoff/ut_comparator.toml) | 0 errors, match, max 1000 uV | 500 uV | 200 uV | 500 uV | met |
+| ut_comparator: cmp_decide_time for 1 mV, stretch; cmp_offset, five samples at tt, stretch | printed | 4.53 ns; -17.70 to +12.78 mV | 12.57 ns | 2.78 ns | printed |
+| ut_pwrsw: DRC, LVS, pwrsw_drop_int and pwrsw_drop_fe at the corner's largest rail currents (signoff/ut_pwrsw.toml) | 0 errors, match, max 20 and 15 mV | 6.60, 8.25 mV | 3.32, 7.63 mV | 11.18, 10.54 mV | met |
+| ut_pwrsw: pwrsw_fall_int and pwrsw_fall_fe, rails under 0.1 V after pd | max 1000 ns | 3.5, 0.58 ns | 4.8, 0.75 ns | 2.9, 0.47 ns | met |
 
 model_state resolves about 0.05 K a millivolt: a difference that grows over the 128 cycles is a
 mean packet error of 1/128 of it, against packets that span about 113 mV a count, so its 5 mV
 limit stands for about 0.26 K, where model_agreement's 2 counts stand for about 12 K.
 
-The four planted faults were all caught: the cascode bias nets swapped in the core's schematic
-and layout alike, by int_gain on the extracted core (signoff/ut_integrator.toml); an input finger
-on the replica's drain in the layout, by LVS; four of Cdv's ten unit capacitors with their bottom
-plates on Cv's node, which the fit carries into the model as an alpha near 1.1, by
-temp_error_nominal (2.74 and 2.06 C at tt and ss_cold; 1.69 C at ff_hot stayed inside); and the
-ones count on the rising clock edge, by logic_bench (23 failures).
+The model with the state loss reads a larger trimmed error than the model without it (0.55 C
+worst in the CI run of 112c88c): the loss bends the transfer, and the trim removes only its
+straight part (design notes, "The model's state loss"). The untrimmed figure grew with it, since
+the nominal transfer now carries the drawn comparator's threshold and the fits' packet errors
+without the release charge.
 
-That CI run took 39 minutes 41 s on eight cores, and its processes used 211 CPU-minutes. The
-conversion took 1711 s of ngspice analysis and set the wall time; it starts about ten minutes in,
-behind the runs of the rows listed before it. Both figures are over the aims of 30 minutes and
-100 CPU-minutes (pending row sim-speed). The whole circuit takes about 733 accepted time points a
-clock cycle at tt and 35 C (design notes, "Time points a cycle"). At the crossed corners of
-benches/crossings.toml every row that applies there held; the sampler's benches were run again
-there after bottom-plate sampling ("Crossed corners", in doc/).
+The seven planted faults were all caught: the ones count on the rising clock edge, by
+logic_bench (15 failures); four of Cdv's ten unit capacitors with their bottom plates on Cv's
+node, which the fit carries into the model, by temp_error_nominal (3.31 to 4.44 C at the three
+corners); in the integrator core, the cascode bias nets swapped in schematic and layout alike, by
+int_gain, and an input finger on the replica's drain in the layout, by LVS; in the front end, R8
+left without its via to vbe8, by LVS; in the comparator, a cross-coupled PMOS with its gate on its
+own drain, by LVS; in the power switch, the front-end header drawn at the integrator header's
+width, by LVS.
+
+That CI run took 55 minutes 11 s on eight cores, and its processes used 256 CPU-minutes. The
+conversion took 2392 s of ngspice analysis and set the wall time; it started 14.4 minutes in,
+behind the runs of the rows listed before it. The machine of that run takes about 2.9 ms an
+accepted time point of the density deck, where the CI runs of earlier days took about 2.1 ms (38
+minutes for commit b9b4768), so both the wall time and the CPU-minutes are over the aims of 30
+minutes and 100 CPU-minutes, and the wall time over the 45-minute bound on this machine (pending
+row sim-speed). The whole circuit takes about 705 to 733 accepted time points a clock cycle at
+tt and 35 C (design notes, "Time points a cycle"). At the crossed corners of benches/crossings.toml
+every row that applies there held, and each drawn block's own benches held at the same corners
+("Crossed corners", in doc/).
 
 ## Blocks
 
@@ -153,8 +171,8 @@ around the real-number model of the modulator.
 `bash .ci/run` is what CI runs: it builds everything from source, runs `make test`, then
 `signoff run` on each configuration in signoff/ (ulutherm.toml for the whole IP, and
 ut_integrator.toml, ut_frontend.toml, ut_comparator.toml and ut_pwrsw.toml for each drawn block
-alone), and prints signoff/pending. `make crossings` runs every transistor bench
-at the crossed corners outside CI; its results are in "Crossed corners" in doc/.
+alone), and prints signoff/pending. `make crossings` runs every transistor bench,
+and each drawn block's own benches, at the crossed corners outside CI; its results are in "Crossed corners" in doc/.
 
 ## Documents
 

@@ -2,7 +2,7 @@
 
 Ulutherm converts die temperature to a 10-bit code on SKY130 (sky130A). It sleeps at about 31 nA
 with the clock running, wakes within half a microsecond of en, converts in 1029 cycles of a 1 MHz
-clock, and reads within ±0.55 C from 0 to 70 C after a two-point trim, on the model across
+clock, and reads within ±1.4 C from 0 to 70 C after a two-point trim, on the model across
 process and mismatch. The converter is a first-order incremental modulator that balances packets
 of alpha·Cu·dVBE against packets of Cu·VBE, so its ones-density is
 
@@ -89,30 +89,31 @@ convert bench). Sample code and frac with valid, or any time after it while busy
 
 Each figure is the worst over the corners of the row: tt at 1.8 V and 27 C, ss_cold (slow
 transistors, high resistors and capacitors, 1.62 V, 0 C) and ff_hot (fast, low passives, 1.98 V,
-70 C), with a fixed-seed mismatch run where the row has samples. The integrator core is simulated
-from its drawn layout (Magic, capacitance only) in every row that holds it, and the other blocks
-on the schematic, with junction areas and estimated wire loads. "CI" is the sign-off run of
-`bash .ci/run` on a clean clone of commit 112c88c with an empty HOME (2026-12-27), which ended
-in SIGNOFF PASS for both configurations.
+70 C), with a fixed-seed mismatch run where the row has samples. The integrator core, the front
+end, the comparator and the power switch are simulated from their drawn layouts (Magic,
+capacitance only) in every row that holds them, and the sampler on the schematic, with junction
+areas and estimated wire loads between the blocks. "CI" is the sign-off run of `bash .ci/run` on
+a clean clone of commit a2856da with an empty HOME (2026-12-27), which ended in SIGNOFF PASS for
+every configuration.
 
 | Parameter (row) | Limit | Worst | At | Source | Run |
 |---|---|---|---|---|---|
-| Wake-up, en to integrator within 1 mV (wake) | ≤ 2.0 us | 0.492 us | ss_cold | extracted core | CI |
-| Integrator DC gain over the residue range (int_gain) | ≥ 40 dB | 44.45 dB | ff_hot | extracted core | CI |
-| Integrator settling to 0.1 % (int_settle) | ≤ 400 ns | 216.5 ns | ss_cold | extracted core | CI |
-| Phase margin of the integrating loop (int_stability) | ≥ 60 deg | 107.1 deg | ff_hot | extracted core | CI |
-| Start-up from a supply ramp (startup) | ≤ 2.0 us | 0.703 us | ss_cold | extracted core | CI |
-| Ones-density against mu, 128 cycles, 0/35/70 C (density) | ≤ 0.012 | 0.0045 | ss_cold, 0 C | transistors | CI |
-| The same with mismatch, five samples (density_mismatch) | ≤ 0.012 | 0.0058 | tt, 70 C, sample 1 | transistors | CI |
-| One 1024-cycle conversion at 27 C, from the counter (conversion) | ≤ 0.012 | 0.00055 (code 435) | tt | transistors | CI |
-| Supply power converting at 1 MHz (conv_power) | ≤ 60 uW | 36.70 uW | tt, 1.8 V, 27 C | transistors, logic as kit cells | CI |
-| Power-down current, clock running, the clk pin's charge included (pd_current) | ≤ 50 nA | 30.9 nA | tt, 27 C | transistors, logic as kit cells | CI |
-| Power-down current at 70 C, stretch (pd_current_fast) | ≤ 200 nA | 92.5 nA | ff_hot | transistors, logic as kit cells | CI |
-| Temperature error after trim, 0 to 70 C, 1024 cycles (temp_error) | ±2.0 C | 0.55 C | ss_cold, sample 9 | model | CI |
-| Temperature error, nominal transfer, no trim (temp_error_untrimmed) | printed | 3.79 C | ss_cold, sample 8 | model | CI |
-| Temperature error after trim, each corner without mismatch (temp_error_nominal, own row) | ±2.0 C | 0.48 C | ff_hot | model | CI |
+| Wake-up, en to integrator within 1 mV (wake) | ≤ 2.0 us | 0.495 us | ss_cold | extracted blocks | CI |
+| Integrator DC gain over the residue range (int_gain) | ≥ 40 dB | 44.45 dB | ff_hot | extracted blocks | CI |
+| Integrator settling to 0.1 % (int_settle) | ≤ 400 ns | 216.8 ns | ss_cold | extracted blocks | CI |
+| Phase margin of the integrating loop (int_stability) | ≥ 60 deg | 106.5 deg | ff_hot | extracted blocks | CI |
+| Start-up from a supply ramp (startup) | ≤ 2.0 us | 0.703 us | ss_cold | extracted blocks | CI |
+| Ones-density against mu, 128 cycles, 0/35/70 C (density) | ≤ 0.012 | 0.0045 | ss_cold, 0 C | extracted blocks | CI |
+| The same with mismatch, five samples (density_mismatch) | ≤ 0.012 | 0.0048 | tt, 0 C, sample 2 | extracted blocks | CI |
+| One 1024-cycle conversion at 27 C, from the counter (conversion) | ≤ 0.012 | 0.00153 (code 436) | tt | extracted blocks | CI |
+| Supply power converting at 1 MHz (conv_power) | ≤ 60 uW | 37.05 uW | tt, 1.8 V, 27 C | extracted blocks, logic as kit cells | CI |
+| Power-down current, clock running, the clk pin's charge included (pd_current) | ≤ 50 nA | 30.9 nA | tt, 27 C | extracted blocks, logic as kit cells | CI |
+| Power-down current at 70 C, stretch (pd_current_fast) | ≤ 200 nA | 92.5 nA | ff_hot | extracted blocks, logic as kit cells | CI |
+| Temperature error after trim, 0 to 70 C, 1024 cycles (temp_error) | ±2.0 C | 1.36 C | ss_cold, sample 4 | model | CI |
+| Temperature error, nominal transfer, no trim (temp_error_untrimmed) | printed | 6.95 C | ff_hot, sample 8 | model | CI |
+| Temperature error after trim, each corner without mismatch (temp_error_nominal, own row) | ±2.0 C | 0.86 C | tt | model | CI |
 | Model against transistors, ones in 128 cycles (model_agreement) | ≤ 2 counts | 0 counts | tt, 0/35/70 C | model and transistors | CI |
-| Model's integrator states against the transistors', 128 cycles (model_state, own row; 1 mV is about 0.05 K) | ≤ 5 mV | 2.09 mV | tt, 70 C | model and transistors | CI |
+| Model's integrator states against the transistors', 128 cycles (model_state, own row; 1 mV is about 0.05 K) | ≤ 5 mV | 0.43 mV | tt, 35 C | model and transistors | CI |
 | Logic testbench around the model (logic_bench) | 0 failures | 0 | RTL | Icarus | CI |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | RTL | Icarus | CI |
 | Routing violations (logic_route) | 0 | 0 | sky130hd | OpenROAD | CI |
@@ -122,8 +123,9 @@ in SIGNOFF PASS for both configurations.
 The temperature error is judged at 1.8 V on the model, which CI fits to each corner's and
 sample's own block runs (twelve samples at each of the three corners). The error curves and the
 tables of the next two sections come from runs of the same bench, corners and samples on the same
-circuit (the commands of `make datasheet`, 2026-12-27, through tools/datasheet_plots.py), whose
-worst trimmed errors equal CI's at every corner. ngspice drops the
+circuit (the model_error commands of `make datasheet`, 2026-12-27, through
+tools/datasheet_plots.py, on commit a2856da's circuit), whose worst trimmed errors equal CI's at
+every corner. ngspice drops the
 temperature coefficient of res_xhigh_po, so the bias currents of the front end do not move with
 temperature in these runs, which changes the trimmed error little and makes the untrimmed spread
 look better at 70 C.
@@ -135,9 +137,9 @@ A reading is r = (4·code + frac)/4096. With r10 and r60 the trim readings,
 
     T = 10 C + 50 C · (r - r10) / (r60 - r10)
 
-turns any later reading, at any osr, into degrees. A nominal part reads r10 = 0.40210 and
-r60 = 0.46851 (the model fitted to tt at 1.8 V without mismatch, model/nominal.args), about
-0.00133 of full scale, or 1.36 codes at 1024 cycles, per kelvin. Used without trim, those two
+turns any later reading, at any osr, into degrees. A nominal part reads r10 = 0.40259 and
+r60 = 0.46973 (the model fitted to tt at 1.8 V without mismatch, model/nominal.args), about
+0.00134 of full scale, or 1.37 codes at 1024 cycles, per kelvin. Used without trim, those two
 numbers give the untrimmed error.
 
 The model's error at each corner, over its twelve fixed-seed samples and the corner without
@@ -146,14 +148,18 @@ the same bench and samples for temp_error):
 
 | Corner | Runs | After trim, worst | Nominal transfer, no trim, worst |
 |---|---|---|---|
-| tt | 13 | 0.49 C | 3.20 C |
-| ss_cold | 13 | 0.55 C | 3.79 C |
-| ff_hot | 13 | 0.52 C | 3.71 C |
+| tt | 13 | 1.24 C | 5.82 C |
+| ss_cold | 13 | 1.36 C | 6.64 C |
+| ff_hot | 13 | 1.06 C | 6.95 C |
 
 ![Error against temperature, every corner and sample](temperature_error.png)
 
-Quantisation sets the trimmed error: one code at 1024 cycles is 0.73 K, and the curves above
-are its sawtooth. Curvature and the packets' own errors stay below it.
+Over most of the range the trimmed error is the sawtooth of quantisation: one code at 1024
+cycles is 0.73 K. The largest errors sit between 0 and 10 C, where some samples leave the
+sawtooth by up to 1.4 C. The integrator loses about 1 % of its state with each packet (kappa,
+fitted to each corner's and sample's block runs), and a leaky first-order loop holds its
+ones-density near simple fractions over a small band of input; that band does not average away
+with longer conversions, so the error at 2048 and 4096 cycles stays near 1.1 C (next section).
 
 ## Error at each conversion length
 
@@ -162,35 +168,38 @@ every corner and sample, 0 to 70 C every 2.5 C, model:
 
 | osr | Cycles | Conversion time | Worst error after trim |
 |---|---|---|---|
-| 0 | 128 | 133 us | 4.11 C |
-| 1 | 256 | 261 us | 2.03 C |
-| 2 | 512 | 517 us | 1.00 C |
-| 3 | 1024 | 1029 us | 0.55 C |
-| 4 | 2048 | 2053 us | 0.38 C |
-| 5 | 4096 | 4101 us | 0.27 C |
+| 0 | 128 | 133 us | 5.04 C |
+| 1 | 256 | 261 us | 2.72 C |
+| 2 | 512 | 517 us | 1.70 C |
+| 3 | 1024 | 1029 us | 1.36 C |
+| 4 | 2048 | 2053 us | 1.06 C |
+| 5 | 4096 | 4101 us | 1.06 C |
 
-At 128 and 256 cycles quantisation alone exceeds 2.0 C, so the ±2.0 C limit is claimed at 1024
-cycles and longer. The shorter settings serve fast, coarse readings.
+At 128 and 256 cycles the error exceeds 2.0 C, so the ±2.0 C limit is claimed at 1024 cycles and
+longer; 512 cycles read within 1.70 C in these runs. The shorter settings serve fast, coarse readings.
 
 ## Supply
 
 A part trimmed at 1.8 V reads slightly differently at the ends of the supply range. The model
 fitted to tt block runs at each supply (`signoff sim` of the model_error bench at 1.62, 1.8 and
-1.98 V, 2026-12-27), read with the 1.8 V trim at 4096 cycles from 0 to 70 C:
+1.98 V, 2026-12-27, on commit a2856da's circuit), read with the 1.8 V trim at 4096 cycles from 0
+to 70 C:
 
 | vdd | Shift, model, 0 to 70 C | Transistors, code at 27 C (1024 cycles) |
 |---|---|---|
-| 1.62 V | -0.55 to -0.18 C | 434, or -0.74 C |
-| 1.8 V | 0 | 435 |
-| 1.98 V | +0.37 to +0.74 C | 436, or +0.74 C |
+| 1.62 V | -0.73 to -0.36 C | 434 on the earlier circuit |
+| 1.8 V | 0 | 436 (CI); 435 on the earlier circuit |
+| 1.98 V | 0.00 to +0.73 C | 436 on the earlier circuit |
 
-One conversion of the whole circuit on transistors at each supply (`signoff sim` of the convert
-bench at tt and 27 C, 2026-12-27) moves by one code each way; one code at 1024 cycles is about
-0.74 K, so those runs bound the shift rather than measure it. Bottom-plate sampling took the
-model's shift at 10 C from -0.92/+0.74 C to -0.55/+0.55 C (design notes, "The plates left phi1
-before S_az opened"). Most of what is left is the front end's: VBE and dVBE rise with vdd because
-the branch currents are (vdd - VBE)/R. The model's shift moves in steps of the 4096-cycle reading,
-about 0.18 C. Trim at the supply the part runs from where that shift matters.
+The conversions on transistors at each supply (`signoff sim` of the convert bench at tt and 27
+C, 2026-12-27) were run on the earlier circuit, with only the integrator core drawn, and were not
+run again on the drawn front end, comparator and power switch: there they moved by one code each
+way, about 0.74 K, so they bound the shift rather than measure it, and the plot shows no
+transistor points. Bottom-plate sampling took the model's shift at 10 C from -0.92/+0.74 C to
+-0.55/+0.55 C (design notes, "The plates left phi1 before S_az opened"). Most of what is left is
+the front end's: VBE and dVBE rise with vdd because the branch currents are (vdd - VBE)/R. The
+model's shift moves in steps of the 4096-cycle reading, about 0.18 C. Trim at the supply the part
+runs from where that shift matters.
 
 ![Reading's shift across the supply range](supply_shift.png)
 
@@ -198,12 +207,12 @@ about 0.18 C. Trim at the supply the part runs from where that shift matters.
 
 | Parameter | Value | At | Source |
 |---|---|---|---|
-| Supply power while converting | 36.70 uW | tt, 1.8 V, 27 C | transistors, CI |
-| Energy of one 1024-cycle conversion | 37.8 nJ | tt | 36.70 uW over 1029 us |
-| Energy of one 128-cycle conversion | 4.9 nJ | tt | 36.70 uW over 133 us |
-| Wake-up, en to integrator within 1 mV | 0.49 us | ss_cold | extracted core, CI |
-| Sleep current, clock running | 30.9 nA | tt, 27 C | transistors, CI |
-| Sleep current, clock running | 92.5 nA | ff_hot, 70 C | transistors, CI |
+| Supply power while converting | 37.05 uW | tt, 1.8 V, 27 C | extracted blocks, CI |
+| Energy of one 1024-cycle conversion | 38.1 nJ | tt | 37.05 uW over 1029 us |
+| Energy of one 128-cycle conversion | 4.9 nJ | tt | 37.05 uW over 133 us |
+| Wake-up, en to integrator within 1 mV | 0.49 us | ss_cold | extracted blocks, CI |
+| Sleep current, clock running | 30.9 nA | tt, 27 C | extracted blocks, CI |
+| Sleep current, clock running | 92.5 nA | ff_hot, 70 C | extracted blocks, CI |
 
 The sleep figures include the charge that the clk pin takes at each edge, with the switching of
 the clock's last kit inverter, which the bench runs from the IP's supply: about 14 nA of the 30.9
@@ -215,7 +224,8 @@ the fast corner and 70 C to about 10 nA.
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise
 below is an estimate from .noise, not a simulated figure. benches/noise.sp holds the integrator
 at the end of phi1 on its sampling capacitors and the front end, and integrates the output noise
-from 10 Hz to 10 GHz (`signoff sim benches/datasheet.toml noise`, 2026-12-27, schematic):
+from 10 Hz to 10 GHz (`signoff sim benches/datasheet.toml noise`, 2026-12-27, schematic, before
+the front end and comparator were drawn; not run again since):
 
 | Node | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -234,10 +244,11 @@ included.
 
 Four of the five blocks are drawn in Magic from the kit's device generators, each by its own
 script in layout/ and signed off alone by its configuration in signoff/: zero DRC errors, an LVS
-match against its schematic, and rows of its own on the extracted block. Every whole-circuit row simulates their
-extracted netlists (capacitance only). The sampler is still a schematic, and the routes between the blocks carry the
-estimated loads of ut_routes until the top level is drawn. The rows' figures are from the block
-configurations' sign-off runs in the CI run of 8cc9ee3 (extracted).
+match against its schematic, and rows of its own on the extracted block. Every whole-circuit
+row simulates their extracted netlists (capacitance only). The sampler is still a schematic, and
+the routes between the blocks carry the estimated loads of ut_routes until the top level is
+drawn. The rows' figures are from the block configurations' sign-off runs in the CI run of
+a2856da (extracted).
 
 | Block | Size | Matching | Rows of its own, worst corner (extracted) |
 |---|---|---|---|

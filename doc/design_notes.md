@@ -406,6 +406,13 @@ the 10 ns after clk falls, each some 15 gate transitions of five to fifteen poin
    with device bypass: 625 points a cycle and 144 s, the same 54 ones and packets within 6 uV
    of the bench. Kept: none, because it leaves the aim far off and the bypass rests on four runs.
 
+Since then, on the circuit as built with bottom-plate sampling, the density bench at tt and 35 C
+took 709.5 accepted points a cycle with the front end, comparator and power switch on their
+schematics and 705.8 with them extracted (two 128-cycle runs of 2026-12-27, the same density_err
+0.002419); the first 30 us of the same deck took 19847 and 19852 points ("The whole
+circuit on the drawn blocks"). Drawing the blocks added no points; it made each point about 5 %
+dearer.
+
 Device bypass alone moved the packets by up to 30 uV and the states by 0.4 mV over 66 cycles
 against the sign-off settings, whose states agreed with a run at reltol 1e-5 within 2 uV over 31
 cycles. That moves no figure, but bypass saved only 8 to 17 % of the CPU.
@@ -931,7 +938,11 @@ that the residue range leaves for the comparator's threshold. The row first held
   59.3 s for 19852 on the extracted), where the sampler trials earlier the same day took about
   2.1 ms, so every whole-circuit bench took about 35 % longer than in the CI runs that the README
   cites. The extracted blocks cost no more points and about 5 % a point, half of it the
-  comparator's (54.75 s with the comparator's schematic alone).
+  comparator's (54.75 s with the comparator's schematic alone). Tried on the same 30 us with the
+  extracted blocks, four runs side by side: device bypass took 51.3 s against 66.7 s with the same
+  bits, but the state at each decision fell 0.0125 mV a cycle behind the sign-off settings' (0.29
+  mV after 27 cycles), a charge the simulator loses, so it was left out; a 20 ns largest step took
+  66.3 s for 540 more points.
 - Fix: the model takes the state loss ("The model's state loss", below), and every
   whole-circuit bench holds the extracted front end, comparator and power switch; the stab deck
   solves its transients on KLU; the block configurations run beside the whole IP's in CI. With
