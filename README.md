@@ -100,14 +100,15 @@ left without its via to vbe8, by LVS; in the comparator, a cross-coupled PMOS wi
 own drain, by LVS; in the power switch, the front-end header drawn at the integrator header's
 width, by LVS.
 
-That CI run took 55 minutes 11 s on eight cores, and its processes used 256 CPU-minutes. The
-conversion took 2392 s of ngspice analysis and set the wall time; it started 14.4 minutes in,
-behind the runs of the rows listed before it. The machine of that run takes about 2.9 ms an
-accepted time point of the density deck, where the CI runs of earlier days took about 2.1 ms (38
-minutes for commit b9b4768), so both the wall time and the CPU-minutes are over the aims of 30
-minutes and 100 CPU-minutes, and the wall time over the 45-minute bound on this machine (pending
-row sim-speed). The whole circuit takes about 705 to 733 accepted time points a clock cycle at
-tt and 35 C (design notes, "Time points a cycle"). At the crossed corners of benches/crossings.toml
+That CI run took 55 minutes 11 s on eight cores, and its processes used 256 CPU-minutes; the
+conversion took 2392 s of ngspice analysis and set the wall time, starting 14.4 minutes in,
+behind the runs of the rows listed before it. A second run on a clean clone of b2794cb, which
+adds only documents and files outside CI, gave the same figures in 41 minutes 28 s and 205
+CPU-minutes, the conversion in 1718 s: the same work took a third longer in the first run (30
+us of the density deck then cost about 2.9 ms an accepted time point, against about 2.1 ms in
+earlier runs). Both are over the aims of 30 minutes and 100 CPU-minutes (pending row sim-speed),
+and the first was over the 45-minute bound. The whole circuit takes about 705 to 733 accepted
+time points a clock cycle at tt and 35 C (design notes, "Time points a cycle"). At the crossed corners of benches/crossings.toml
 every row that applies there held, and each drawn block's own benches held at the same corners
 ("Crossed corners", in doc/).
 
