@@ -278,9 +278,9 @@ def fit_packets(kelvin, vbe_at, dvbe_at, up, down):
 def fit_kappa(runs):
     """The share of the state that leaves Cint with each packet, from [(bits, packets, starts, firsts)].
 
-    vo couples onto vg while S_az is open, and the comparator's input wiring and kickback sit on
-    vo, so a packet that starts from a state s reads packet = p_bit - kappa s after the integrator
-    equation without loss. Each run gives one kappa from its packets other than the first after a
+    vo couples onto vg while S_az is open, so a packet that starts from a state s reads
+    packet = p_bit - kappa s after the integrator equation without loss (the fits read the same
+    kappa with the comparator drawn or on its schematic). Each run gives one kappa from its packets other than the first after a
     release, which also carry the release's own charge, and the runs' mean is taken.
     """
     values = []

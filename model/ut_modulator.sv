@@ -82,8 +82,8 @@ module ut_modulator (
   // INTEGRATOR
   // With finite gain A, vg moves by -state/A in phi2, and the plates on driven nodes and the input
   // capacitance take their share of the state from Cint. beta is that packet's feedback factor.
-  // vo also couples onto vg while S_az is open, with the comparator's input on it, so a share
-  // kappa of the state leaves Cint with each packet:
+  // vo also couples onto vg while S_az is open, so a share kappa of the state leaves Cint with
+  // each packet:
   //   state' * (1 + 1/(A*beta)) = state * (1 + 1/A - kappa) + packet
 
   real state = 0.0;  // V, across Cint from the self-bias point
