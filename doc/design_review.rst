@@ -323,3 +323,9 @@ test or run that covers it now.
        Design notes, "The model's state loss".
      - model_state at tt and 0, 35 and 70 C on the extracted blocks; temp_error and
        temp_error_nominal on the model with the loss; tests/test_fit.py fits back known losses.
+   * - 35
+     - The datasheet gave twelve fixed-seed samples' worst error (1.4 C; 1.1 C at 2048 and 4096
+       cycles) as a mismatch bound.
+     - minor
+     - It quotes ±2.0 C as the bound, those figures as the samples' worst.
+     - None; samples are fixed.

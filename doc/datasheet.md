@@ -2,9 +2,10 @@
 
 Ulutherm converts die temperature to a 10-bit code on SKY130 (sky130A). It sleeps at about 31 nA
 with the clock running, wakes within half a microsecond of en, converts in 1029 cycles of a 1 MHz
-clock, and reads within ±1.4 C from 0 to 70 C after a two-point trim, on the model across
-process and mismatch. The converter is a first-order incremental modulator that balances packets
-of alpha·Cu·dVBE against packets of Cu·VBE, so its ones-density is
+clock, and reads within ±2.0 C from 0 to 70 C after a two-point trim, on the model across
+process and mismatch (1.36 C worst over twelve fixed-seed samples a corner). The converter is a
+first-order incremental modulator that balances packets of alpha·Cu·dVBE against packets of
+Cu·VBE, so its ones-density is
 
     mu = alpha·dVBE / (VBE + alpha·dVBE),   alpha = 10,   dVBE = (kT/q)·ln 8
 
@@ -156,15 +157,16 @@ the same bench and samples for temp_error):
 
 Over most of the range the trimmed error is the sawtooth of quantisation: one code at 1024
 cycles is 0.73 K. The largest errors sit between 0 and 10 C, where some samples leave the
-sawtooth by up to 1.4 C. The integrator loses about 1 % of its state with each packet (kappa,
-fitted to each corner's and sample's block runs), and a leaky first-order loop holds its
-ones-density near simple fractions over a small band of input; that band does not average away
-with longer conversions, so the error at 2048 and 4096 cycles stays near 1.1 C (next section).
+sawtooth, by up to 1.4 C in these samples. The integrator loses about 1 % of its state with
+each packet (kappa, fitted to each corner's and sample's block runs), and a leaky first-order loop
+holds its ones-density near simple fractions over a small band of input; that band does not
+average away with longer conversions, so the error at 2048 and 4096 cycles stays near 1.1 C over
+these twelve samples a corner (next section).
 
 ## Error at each conversion length
 
 The same trim, from readings at 4096 cycles, applied to conversions of each length. Worst over
-every corner and sample, 0 to 70 C every 2.5 C, model:
+every corner and its twelve samples, 0 to 70 C every 2.5 C, model:
 
 | osr | Cycles | Conversion time | Worst error after trim |
 |---|---|---|---|
